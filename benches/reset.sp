@@ -1,0 +1,55 @@
+* girt reset: differential conductance at the latch outputs with clk high and low
+.include netlist/girt_core.sp
+
+* the chain of girt_core and girt, opened at x and y for the probe source
+vsupply vdd 0 {vdd}
+ibias vdd ibias 20u
+vinp inp 0 0.6
+vinn inn 0 0.6
+vclk clk 0 {vdd}
+vtrim6 trim6 0 {vdd}
+xbias ibias vbn vbp vdd 0 girt_bias
+xpre inp inn pp pn vbn vbp vdd 0 girt_preamp
+xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
+xlat pp pn x y clk vbn vbp vdd 0 girt_latch
+xbuf x y clk outp outn vdd 0 girt_outbuf
+cpp pp 0 25f
+cpn pn 0 25f
+cx x 0 5f
+cy y 0 5f
+
+* holds x and y equal and leaves their common mode free
+vxy x y 0
+
+.control
+save i(vxy) v(x) v(y) v(vdd)
+
+* clk high
+dc vxy -1m 1m 1m
+let g = -(i(vxy)[2] - i(vxy)[0]) / 2m
+let g_on_us = g * 1e6
+let balance = v(x)[1]
+let balance_v = balance
+echo "g_on_us = $&g_on_us"
+echo "balance_v = $&balance_v"
+let top = v(vdd)[0]
+set top = $&top
+
+* clk low
+alter vclk dc = 0
+dc vxy -1m 1m 1m
+let g = -(i(vxy)[2] - i(vxy)[0]) / 2m
+let g_off_us = g * 1e6
+echo "g_off_us = $&g_off_us"
+
+* clk level where the conductance changes sign
+alter vxy dc = 1m
+dc vclk 0 $top 5m
+let iplus = i(vxy)
+set plus_plot = $curplot
+alter vxy dc = -1m
+dc vclk 0 $top 5m
+let gsweep = -({$plus_plot}.iplus - i(vxy)) / 2m
+meas dc clk_zero_v when gsweep=0
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Girt fine comparator: tester procedure, fit and model."""

@@ -1,0 +1,518 @@
+"""Production-tester trim search for Girt, on a model comparator or on ngspice."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Protocol
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CODES = 128
+LAST_CODE = CODES - 1
+BITS = 7
+
+COMMON_MODE = 0.6
+INPUT_LIMIT = 150e-3
+START_HALF_WIDTH = 0.5e-3
+RESOLUTION = 20e-6
+
+DEFAULT_VDD = 1.2
+DRIFT_REFERENCE_TEMP = 27
+
+TRAN = "tran 10p 2.9n"
+FRAGMENT = ROOT / "benches" / "decide.cir"
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Levels above the leaf cells and the bench harness, included ahead of the fragment
+LEVELS = (STANDARD_CELLS, ROOT / "netlist" / "girt_core.sp", ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir")
+
+# A good reply is a few dozen lines. We stop reading at this count, so a
+# simulator that keeps printing fails the search instead of stalling it.
+REPLY_LINE_LIMIT = 200_000
+
+
+class TesterError(Exception):
+    pass
+
+
+class OutOfSpanError(TesterError):
+    pass
+
+
+class ThresholdError(TesterError):
+    pass
+
+
+class SimulationError(TesterError):
+    pass
+
+
+class Comparator(Protocol):
+    def decide(self, code: int, vin: float) -> bool:
+        """True when outp goes high at this trim code and differential input (volts)."""
+
+
+class CountingComparator:
+    def __init__(self, comparator: Comparator):
+        self.comparator = comparator
+        self.decisions = 0
+
+    def decide(self, code: int, vin: float) -> bool:
+        decision = self.comparator.decide(code, vin)
+        self.decisions += 1
+        return decision
+
+
+@dataclass(frozen=True)
+class Bracket:
+    high_code: int
+    low_code: int
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    code: int
+    residual: float
+    other_code: int
+    other_residual: float
+    decisions: int
+
+
+def _decide(comparator: Comparator, code: int, vin: float) -> bool:
+    if not 0 <= code <= LAST_CODE:
+        raise TesterError(f"trim code {code} is outside 0 to {LAST_CODE}")
+    decision = comparator.decide(code, vin)
+    if not isinstance(decision, bool):
+        raise TesterError(f"the comparator gave {decision!r} at code {code}, vin {vin * 1e3:.4f} mV, not a decision")
+    return decision
+
+
+# Code search
+
+def find_code(comparator: Comparator) -> Bracket:
+    """Two adjacent codes at zero input, one deciding high and the other low."""
+    at_first = _decide(comparator, 0, 0.0)
+    at_last = _decide(comparator, LAST_CODE, 0.0)
+    if at_first == at_last:
+        side = "high" if at_first else "low"
+        raise OutOfSpanError(f"codes 0 and {LAST_CODE} both decide {side} at zero input, "
+                             "so the offset lies outside the trim span")
+
+    high, low = (0, LAST_CODE) if at_first else (LAST_CODE, 0)
+    while abs(high - low) > 1:
+        middle = (high + low) // 2
+        if _decide(comparator, middle, 0.0):
+            high = middle
+        else:
+            low = middle
+    return Bracket(high_code=high, low_code=low)
+
+
+# Threshold of one code
+
+def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width: float = START_HALF_WIDTH,
+              resolution: float = RESOLUTION, limit: float = INPUT_LIMIT) -> float:
+    """Input-referred threshold of one code (volts), by bisection on vin."""
+    if not (half_width > 0 and resolution > 0 and abs(start) < limit):
+        raise TesterError(f"bad threshold search: start {start}, half width {half_width}, resolution {resolution}, limit {limit}")
+
+    # Bracket the crossing
+    low, high = max(start - half_width, -limit), min(start + half_width, limit)
+    at_low, at_high = _decide(comparator, code, low), _decide(comparator, code, high)
+    while at_low == at_high:
+        if low <= -limit and high >= limit:
+            side = "high" if at_low else "low"
+            raise ThresholdError(f"code {code} decides {side} everywhere from {-limit * 1e3:g} to {limit * 1e3:g} mV, "
+                                 "so it has no threshold in the input range")
+        half_width *= 2
+        wider_low, wider_high = max(start - half_width, -limit), min(start + half_width, limit)
+        at_wider_low, at_wider_high = _decide(comparator, code, wider_low), _decide(comparator, code, wider_high)
+
+        # Keep only the part of the wider range where the decision changes.
+        # An inverted comparator lands in the else branch and fails below.
+        if at_wider_low != at_low and at_wider_high == at_high:
+            low, high, at_low, at_high = wider_low, low, at_wider_low, at_low
+        elif at_wider_high != at_high and at_wider_low == at_low:
+            low, high, at_low, at_high = high, wider_high, at_high, at_wider_high
+        else:
+            low, high, at_low, at_high = wider_low, wider_high, at_wider_low, at_wider_high
+
+    if at_low and not at_high:
+        raise ThresholdError(f"code {code} decides high at {low * 1e3:.4f} mV and low at {high * 1e3:.4f} mV, "
+                             "so the comparator is inverted (a higher input must decide high)")
+
+    # Bisect
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if _decide(comparator, code, middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+# Whole trim
+
+def trim(comparator: Comparator) -> TrimResult:
+    counter = CountingComparator(comparator)
+    bracket = find_code(counter)
+    residuals = {code: threshold(counter, code) for code in (bracket.high_code, bracket.low_code)}
+    best, other = sorted(residuals, key=lambda code: abs(residuals[code]))
+    return TrimResult(code=best, residual=residuals[best], other_code=other, other_residual=residuals[other],
+                      decisions=counter.decisions)
+
+
+# Decision from output levels
+
+def decision_from_levels(outp: float, outn: float, vdd: float) -> bool:
+    high, low = 0.8 * vdd, 0.2 * vdd
+    if math.isfinite(outp) and math.isfinite(outn):
+        if outp > high and outn < low:
+            return True
+        if outn > high and outp < low:
+            return False
+    raise SimulationError(f"no valid decision: v(outp) = {outp:.4g} V and v(outn) = {outn:.4g} V, "
+                          f"where one must exceed {high:.3g} V and the other stay below {low:.3g} V")
+
+
+# ngspice driver
+
+_PROMPT = re.compile(r"^ngspice \d+ -> ")
+ERROR_PATTERN = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+    r"|no such command|not a valid .* line|undefined parameter|unable to open|cannot open|command '\w+' failed"
+    r"|no such file or directory|run spice anyway|no circuits? loaded|circuits loaded|unknown subckt"
+    r"|too (few|many) parameters for subcircuit", re.I)
+_LEVEL = re.compile(r"\s*(girt_outp|girt_outn)\s*=\s*(\S+)\s*")
+
+
+def _cpu_seconds(pid: int) -> float:
+    """User and system CPU time of a running process, from /proc/PID/stat."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        raise SimulationError(f"cannot read the CPU time of ngspice (process {pid})") from None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def ngspice_environment(run_folder: Path, require_spiceinit: bool = True) -> dict[str, str]:
+    """The environment for ngspice in a run folder, pointing it at the .spiceinit that loads the OSDI models.
+
+    ngspice reads the run folder's own .spiceinit first, then the one in $SPICE_USERINIT_DIR,
+    which is where the sign-off tool puts it.
+    """
+    environment = dict(os.environ)
+    for folder in (run_folder, os.environ.get("SPICE_USERINIT_DIR")):
+        if folder and (Path(folder) / ".spiceinit").is_file():
+            environment["SPICE_USERINIT_DIR"] = str(folder)
+            return environment
+    if require_spiceinit:
+        raise SimulationError(f"no .spiceinit in {run_folder} or $SPICE_USERINIT_DIR, so ngspice would load no OSDI models")
+    return environment
+
+
+class NgspiceComparator:
+    """One ngspice process in pipe mode holding one deck, deciding through alter and tran."""
+
+    def __init__(self, header: Path, netlist: Path, fragment: Path = FRAGMENT, folder: Path | None = None,
+                 vdd: float = DEFAULT_VDD, name: str = "tester", tran: str = TRAN, includes: tuple[Path, ...] = (),
+                 require_spiceinit: bool = True, program: str = "ngspice"):
+        self.header, self.netlist, self.fragment = Path(header), Path(netlist), Path(fragment)
+        self.includes = tuple(Path(path) for path in includes)
+        self.folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="girt_tester_"))
+        self.vdd, self.name, self.tran = vdd, name, tran
+        self.require_spiceinit, self.program = require_spiceinit, program
+        self.process: subprocess.Popen | None = None
+        self.transcript = None
+        self.replies = 0
+        self.decisions = 0
+        self.cpu_seconds = 0.0
+
+    def __enter__(self) -> NgspiceComparator:
+        self.start()
+        return self
+
+    def __exit__(self, *exception) -> None:
+        if exception[0] is None:
+            self.close()
+        else:
+            self.abandon()
+
+    @property
+    def deck(self) -> Path:
+        return self.folder / f"{self.name}.sp"
+
+    def write_deck(self) -> Path:
+        files = (self.header, self.netlist, *self.includes, self.fragment)
+        for path in files:
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        lines = [f"* Girt tester {self.name}"] + [f".include {path.resolve()}" for path in files]
+        self.deck.write_text("\n".join(lines + [".end"]) + "\n")
+        return self.deck
+
+    def start(self) -> None:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        environment = ngspice_environment(self.folder, self.require_spiceinit)
+        deck = self.write_deck()
+
+        self.transcript = open(self.folder / f"{self.name}.log", "w")
+        try:
+            self.process = subprocess.Popen([self.program, "-p"], cwd=self.folder, env=environment, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.abandon()
+            raise SimulationError(f"cannot start {self.program}: {error}") from None
+
+        # Unsetting interactive makes ngspice exit on a numparam error instead of
+        # waiting on stdin for an answer to "Run Spice anyway? y/n".
+        reply = self.ask(["unset interactive", "set noaskquit", "set nomoremode", f"source {deck}"], f"loading {deck}")
+        if not any(line.startswith("Circuit:") for line in reply):
+            self.abandon()
+            raise SimulationError(f"ngspice loaded no circuit from {deck}; see {self.transcript.name}")
+        self.ask(["option noinit", "save outp outn"], "saving outp and outn")
+
+    def ask(self, commands: list[str], task: str) -> list[str]:
+        """Send commands and return ngspice's reply, failing on any error text in it."""
+        if self.process is None:
+            raise SimulationError("ngspice is not running")
+        self.replies += 1
+        marker = f"girt-reply-{self.replies}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.abandon()
+            raise SimulationError(f"ngspice ended before {task}; see {self.transcript.name}") from None
+
+        # Read up to the marker
+        reply = []
+        for _ in range(REPLY_LINE_LIMIT):
+            line = self.process.stdout.readline()
+            if not line:
+                self.abandon()
+                raise SimulationError(f"ngspice ended during {task}: {self._tail(reply)}")
+            line = _PROMPT.sub("", line.rstrip("\n"))
+            self.transcript.write(line + "\n")
+            if line == marker:
+                break
+            if line.rstrip().endswith("y/n ?"):
+                self.abandon()
+                raise SimulationError(f"ngspice asked a question during {task}: {self._tail(reply + [line])}")
+            if line not in commands:
+                reply.append(line)
+        else:
+            self.abandon()
+            raise SimulationError(f"ngspice sent over {REPLY_LINE_LIMIT} lines without finishing {task}")
+
+        errors = [line.strip() for line in reply if ERROR_PATTERN.search(line)]
+        if errors:
+            self.abandon()
+            raise SimulationError(f"ngspice failed during {task}: {'; '.join(errors[:3])}")
+        return reply
+
+    def _tail(self, reply: list[str]) -> str:
+        text = " | ".join(line.strip() for line in reply[-6:] if line.strip())
+        return text or "no output"
+
+    def decide(self, code: int, vin: float) -> bool:
+        if not 0 <= code <= LAST_CODE:
+            raise TesterError(f"trim code {code} is outside 0 to {LAST_CODE}")
+        commands = [f"alter vinp dc={COMMON_MODE + vin / 2:.12g}", f"alter vinn dc={COMMON_MODE - vin / 2:.12g}"]
+        commands += [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0:.12g}" for bit in range(BITS)]
+        commands += [self.tran, "let girt_outp = v(outp)[length(time) - 1]", "let girt_outn = v(outn)[length(time) - 1]",
+                     "print girt_outp", "print girt_outn", "destroy all"]
+        if self.process is None:
+            raise SimulationError("ngspice is not running")
+
+        # The CPU time of one decision is read from /proc/PID/stat around the reply,
+        # so the model load at start-up is left out.
+        before = _cpu_seconds(self.process.pid)
+        reply = self.ask(commands, f"the decision at code {code}, vin {vin * 1e3:.4f} mV")
+        self.cpu_seconds += _cpu_seconds(self.process.pid) - before
+        self.decisions += 1
+
+        levels = {}
+        for line in reply:
+            match = _LEVEL.fullmatch(line)
+            if match:
+                if match[1] in levels:
+                    raise SimulationError(f"ngspice printed {match[1]} twice at code {code}, vin {vin * 1e3:.4f} mV")
+                levels[match[1]] = match[2]
+        try:
+            outp, outn = float(levels["girt_outp"]), float(levels["girt_outn"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"no reading of v(outp) and v(outn) at code {code}, vin {vin * 1e3:.4f} mV: {self._tail(reply)}") from None
+        try:
+            return decision_from_levels(outp, outn, self.vdd)
+        except SimulationError as error:
+            raise SimulationError(f"at code {code}, vin {vin * 1e3:.4f} mV, {error}") from None
+
+    def close(self) -> None:
+        """Quit ngspice and wait for it. Any output after quit ends up in the transcript."""
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except OSError:
+            pass
+        for _ in range(REPLY_LINE_LIMIT):
+            line = process.stdout.readline()
+            if not line:
+                break
+            self.transcript.write(line)
+        else:
+            process.kill()
+        process.wait()
+        process.stdout.close()
+        self.transcript.close()
+
+    def abandon(self) -> None:
+        """Kill ngspice after a failure. It can hang at the end of its input after an error, so it is never asked to quit."""
+        if self.process is not None:
+            process, self.process = self.process, None
+            process.kill()
+            process.wait()
+            for stream in (process.stdin, process.stdout):
+                try:
+                    stream.close()
+                except OSError:
+                    pass
+        if self.transcript is not None:
+            self.transcript.close()
+
+
+# Headers
+
+def header_at_temperature(text: str, temperature: float) -> str:
+    """A copy of a header with its .temp line set to another temperature."""
+    changed, count = re.subn(r"(?im)^\.temp\b.*$", f".temp {temperature:g}", text)
+    if count == 0:
+        raise TesterError("the header has no .temp line to change")
+    return changed
+
+
+def write_header_at_temperature(header: Path, temperature: float, folder: Path) -> Path:
+    copy = Path(folder) / f"header_{temperature:g}c.spice"
+    copy.write_text(header_at_temperature(Path(header).read_text(), temperature))
+    return copy
+
+
+# Settings from the sign-off tool
+
+@dataclass(frozen=True)
+class Setup:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    fragment: Path = FRAGMENT
+    tran: str = TRAN
+    includes: tuple[Path, ...] = ()
+
+    @classmethod
+    def from_environment(cls, fragment: Path = FRAGMENT, tran: str = TRAN, levels: bool = True) -> Setup:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise TesterError(f"{' and '.join(missing)} must be set")
+        folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="girt_tester_")
+        try:
+            vdd = float(os.environ.get("SIGNOFF_VDD") or DEFAULT_VDD)
+        except ValueError:
+            raise TesterError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
+        includes = levels_missing_from(Path(fragment)) if levels else ()
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(folder), vdd,
+                   Path(fragment), tran, includes)
+
+    def comparator(self, name: str, header: Path | None = None) -> NgspiceComparator:
+        return NgspiceComparator(header or self.header, self.netlist, self.fragment, self.folder, self.vdd, name, self.tran,
+                                 self.includes)
+
+
+def levels_missing_from(fragment: Path) -> tuple[Path, ...]:
+    """The files of LEVELS that the fragment does not include itself. Twice-included sources would clash."""
+    try:
+        text = fragment.read_text()
+    except OSError:
+        return LEVELS
+    included = {Path(name).name for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text)}
+    return tuple(path for path in LEVELS if path.name not in included)
+
+
+@dataclass(frozen=True)
+class DriftResult:
+    code: int
+    residual: float
+    trimmed_residual: float
+    decisions: int
+
+
+def drift(setup: Setup) -> DriftResult:
+    """Trim at 27 C, then measure the chosen code at the header's own temperature."""
+    reference = write_header_at_temperature(setup.header, DRIFT_REFERENCE_TEMP, setup.folder)
+    with setup.comparator("drift_trim", header=reference) as comparator:
+        trimmed = trim(comparator)
+    with setup.comparator("drift_measure") as comparator:
+        counter = CountingComparator(comparator)
+        residual = threshold(counter, trimmed.code)
+    return DriftResult(trimmed.code, residual, trimmed.residual, trimmed.decisions + counter.decisions)
+
+
+# Command line
+
+def _print(name: str, value) -> None:
+    print(f"{name} = {value}", flush=True)
+
+
+def main(arguments: list[str] | None = None) -> int:
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--fragment", type=Path, default=FRAGMENT, help="deck fragment with the comparator and its sources")
+    common.add_argument("--tran", default=TRAN, help="ngspice command for one decision")
+    common.add_argument("--levels", action=argparse.BooleanOptionalAction, default=True,
+                        help="include the standard cells, girt_core, girt and the harness ahead of the fragment")
+    parser = argparse.ArgumentParser(prog="python3 -m girt.tester", description="Girt tester trim search on ngspice")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("trim", parents=[common], help="search the trim code and measure its residual offset")
+    measure = commands.add_parser("threshold", parents=[common], help="measure the threshold of one code")
+    measure.add_argument("--code", type=int, required=True)
+    commands.add_parser("drift", parents=[common], help="trim at 27 C and measure at the header's temperature")
+    options = parser.parse_args(arguments)
+
+    try:
+        setup = Setup.from_environment(options.fragment, options.tran, options.levels)
+        if options.command == "trim":
+            with setup.comparator("trim") as comparator:
+                result = trim(comparator)
+            _print("code", result.code)
+            _print("residual_mv", f"{result.residual * 1e3:.4f}")
+            _print("residual_abs_mv", f"{abs(result.residual) * 1e3:.4f}")
+            _print("decisions", result.decisions)
+            _print("decision_cpu_s", f"{comparator.cpu_seconds / comparator.decisions:.4f}")
+        elif options.command == "threshold":
+            with setup.comparator(f"threshold_{options.code}") as comparator:
+                vos = threshold(comparator, options.code)
+            _print("vos_mv", f"{vos * 1e3:.4f}")
+            _print("decisions", comparator.decisions)
+        else:
+            result = drift(setup)
+            _print("code", result.code)
+            _print("residual_mv", f"{result.residual * 1e3:.4f}")
+            _print("residual_abs_mv", f"{abs(result.residual) * 1e3:.4f}")
+    except (TesterError, OSError) as error:
+        print(f"girt.tester: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
