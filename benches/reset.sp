@@ -28,6 +28,7 @@ save i(vxy) v(x) v(y) v(vdd)
 dc vxy -1m 1m 1m
 let g = -(i(vxy)[2] - i(vxy)[0]) / 2m
 let g_on_us = g * 1e6
+set g_on_us = $&g_on_us
 let balance = v(x)[1]
 let balance_v = balance
 echo "g_on_us = $&g_on_us"
@@ -41,6 +42,10 @@ dc vxy -1m 1m 1m
 let g = -(i(vxy)[2] - i(vxy)[0]) / 2m
 let g_off_us = g * 1e6
 echo "g_off_us = $&g_off_us"
+
+* with clk low the switch is off, so g_off is -gm/2 and g_on - g_off is g_sw
+let switch_ratio = ($g_on_us - g_off_us) / (-g_off_us)
+echo "switch_ratio = $&switch_ratio"
 
 * clk level where the conductance changes sign
 alter vxy dc = 1m

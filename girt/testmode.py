@@ -19,7 +19,7 @@ FRAME_BITS = 7
 TRAN = "tran 10p 156n"
 
 
-class TestModeError(Exception):
+class FrameError(Exception):
     pass
 
 
@@ -32,12 +32,12 @@ def read_columns(path: Path, columns: int) -> list[list[float]]:
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
-            raise TestModeError(f"{path}:{number} is not numeric: {line.strip()[:60]}") from None
+            raise FrameError(f"{path}:{number} is not numeric: {line.strip()[:60]}") from None
         if len(values) != 2 * columns or any(math.isnan(value) for value in values):
-            raise TestModeError(f"{path}:{number} has {len(values)} fields, expected {2 * columns}")
+            raise FrameError(f"{path}:{number} has {len(values)} fields, expected {2 * columns}")
         rows.append([values[0]] + values[1::2])
     if len(rows) < 2:
-        raise TestModeError(f"{path} holds no waveform")
+        raise FrameError(f"{path} holds no waveform")
     return rows
 
 
@@ -67,27 +67,27 @@ def decode_frames(times: list[float], clock: list[float], tout: list[float], tva
         valid, data = level_at(times, tvalid, edge - lead), level_at(times, tout, edge - lead)
         for name, level in (("tvalid", valid), ("tout", data)):
             if low < level < high:
-                raise TestModeError(f"{name} is {level:.3f} V at the clk edge at {edge * 1e9:.3f} ns")
+                raise FrameError(f"{name} is {level:.3f} V at the clk edge at {edge * 1e9:.3f} ns")
         if valid >= high:
             bits.append(1 if data >= high else 0)
         elif bits:
             if len(bits) != FRAME_BITS:
-                raise TestModeError(f"tvalid was high for {len(bits)} strobes, not {FRAME_BITS}")
+                raise FrameError(f"tvalid was high for {len(bits)} strobes, not {FRAME_BITS}")
             frames.append(int("".join(map(str, bits)), 2))
             bits = []
     if bits:
-        raise TestModeError(f"the run ended {len(bits)} bits into a frame")
+        raise FrameError(f"the run ended {len(bits)} bits into a frame")
     return frames
 
 
 def write_deck(setup: tester.Setup, code: int, vin: float, name: str) -> Path:
     if not LIBRARY.is_file():
-        raise TestModeError(f"{LIBRARY} is missing; build it with rtl/build_cosim.sh")
+        raise FrameError(f"{LIBRARY} is missing; build it with rtl/build_cosim.sh")
     includes = [setup.header, setup.netlist, tester.STANDARD_CELLS, ROOT / "netlist" / "girt_core.sp",
                 ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir", LOGIC]
     for path in includes:
         if not Path(path).is_file():
-            raise TestModeError(f"{path} is missing")
+            raise FrameError(f"{path} is missing")
     vdd = setup.vdd
     trim = [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(tester.BITS)]
     lines = [f"* Girt test mode, code {code}, {vin * 1e3:+.4f} mV"]
@@ -121,12 +121,12 @@ def count(setup: tester.Setup, code: int, vin: float, name: str) -> int:
                                 stderr=subprocess.STDOUT, env=tester.ngspice_environment(setup.folder))
     text = log.read_text()
     if result.returncode != 0 or "failed to load simulation binary" in text or tester.ERROR_PATTERN.search(text):
-        raise TestModeError(f"ngspice failed on {deck}; see {log}")
+        raise FrameError(f"ngspice failed on {deck}; see {log}")
     rows = read_columns(setup.folder / f"{name}.dat", 3)
     times, clock, tout, tvalid = (list(column) for column in zip(*rows))
     frames = decode_frames(times, clock, tout, tvalid, setup.vdd)
     if not frames:
-        raise TestModeError(f"no frame came out of girt_test in {name}")
+        raise FrameError(f"no frame came out of girt_test in {name}")
     return frames[0]
 
 
@@ -137,7 +137,7 @@ def main() -> int:
             result = tester.trim(comparator)
         high = count(setup, result.code, result.residual + STEP_MV * 1e-3, "testmode_high")
         low = count(setup, result.code, result.residual - STEP_MV * 1e-3, "testmode_low")
-    except (tester.TesterError, TestModeError, OSError) as error:
+    except (tester.TesterError, FrameError, OSError) as error:
         print(f"girt.testmode: {error}", file=sys.stderr)
         return 1
     print(f"code = {result.code}")
