@@ -18,5 +18,13 @@ meas tran rising trig v(clk) val=$mid td=2.9n fall=1 targ v(outp) val=$mid td=2.
 meas tran falling trig v(clk) val=$mid td=4.9n fall=1 targ v(outn) val=$mid td=4.9n rise=1
 let delay_ns = 1e9 * max(rising, falling)
 echo "delay_ns = $&delay_ns"
+
+* the decision held at the end of each low phase, 1 for outp high
+meas tran outp_plus find v(outp) at=3.95n
+meas tran outp_minus find v(outp) at=5.95n
+let decision_plus_2mv = outp_plus gt mid
+let decision_minus_2mv = outp_minus gt mid
+echo "decision_plus_2mv = $&decision_plus_2mv"
+echo "decision_minus_2mv = $&decision_minus_2mv"
 .endc
 .end

@@ -8,7 +8,7 @@ XMpb lown inn vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMnb lown inn vss vss sg13_lv_nmos w=1u l=0.5u
 
 * clock gates, set and reset only while clk is low
-XMps1 sa clk vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMps1 sa clk vdd vdd sg13_lv_pmos w=6u l=0.13u            ; series PMOS, twice the NMOS strength each
 XMps2 set lowp sa vdd sg13_lv_pmos w=6u l=0.13u
 XMns1 set clk vss vss sg13_lv_nmos w=1u l=0.13u
 XMns2 set lowp vss vss sg13_lv_nmos w=1u l=0.13u
@@ -18,7 +18,7 @@ XMnr1 reset clk vss vss sg13_lv_nmos w=1u l=0.13u
 XMnr2 reset lown vss vss sg13_lv_nmos w=1u l=0.13u
 
 * NOR latch, outp = NOR(reset, outn), outn = NOR(set, outp)
-XMq1 qa reset vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMq1 qa reset vdd vdd sg13_lv_pmos w=6u l=0.13u           ; sized for two NAND2 inputs and 10 fF of wire
 XMq2 outp outn qa vdd sg13_lv_pmos w=6u l=0.13u
 XMq3 outp reset vss vss sg13_lv_nmos w=2u l=0.13u
 XMq4 outp outn vss vss sg13_lv_nmos w=2u l=0.13u
