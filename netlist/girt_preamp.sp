@@ -2,8 +2,8 @@
 .subckt girt_preamp inp inn outp outn vbn vbp vdd vss
 
 * input pair, 220 uA a side
-XM1 outn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4      ; weak inversion, W*L = 10 um2 for matching
-XM2 outp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+XM1 outn inp tail vss sg13_lv_nmos w=28u l=0.5u ng=4      ; near weak inversion for a low VGS at ss_cold, W*L = 14 um2
+XM2 outp inn tail vss sg13_lv_nmos w=28u l=0.5u ng=4
 
 * tail
 XMt tail vbn vss vss sg13_lv_nmos w=176u l=1u ng=44       ; 440 uA, 22 bias units, for a 1 ns recovery from 125 mV

@@ -18,9 +18,9 @@ XMbiastop cascode cascode cascode_base vss sg13_lv_nmos w=2u l=0.5u ng=1  ; one 
 XMbiasbase cascode_base cascode_base vss vss sg13_lv_nmos w=3u l=1u ng=1 ; a quarter of the bias unit density, copy sits 20 to 70 mV under vbn
 
 * unit diode
-* Six fingers take the 2.3 uA feed. The sinks sit at 0.35 to 0.75 V against about 0.33 V on the diode,
-* which adds about 5 % at 0.55 V and lands the step near 0.4 uA.
-XMunit unit unit vss vss sg13_lv_nmos w=6u l=8u ng=6            ; six 1u x 8u fingers, 0.4 uA a unit
+* Five fingers take the 2.3 uA feed. The sinks sit at 0.35 to 0.75 V against about 0.33 V on the diode,
+* which adds about 5 % at 0.55 V and lands the step near 0.48 uA.
+XMunit unit unit vss vss sg13_lv_nmos w=5u l=8u ng=5            ; five 1u x 8u fingers, about 0.48 uA a unit
 
 * binary sinks
 XMsink0 tail0 unit vss vss sg13_lv_nmos w=1u l=8u ng=1     ; 1 unit, 8 um2 for matching, long L against VDS

@@ -4,4 +4,4 @@ The first joined chain decided +1.95 mV wrongly when it came right after a -125 
 
 The switches now scale from 0.15 um to 4 um, since the 8 um long sinks hardly notice the extra drop, and the bleed sources went to L = 0.25 um. That cut the pole to about 200 ps, still short of the 1 ns recovery at the slow corners. The preamplifier tail then went from 300 to 440 uA with the loads scaled to match, and the followers from 50 to 75 uA, which meets func at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/girt.toml func --corner C`, schematic).
 
-At ss_hot the two strobes that follow a 125 mV overdrive still fail (6 of 8), because the preamplifier and follower settling together leave x - y a fraction of a millivolt short at the strobe. This stays on the pending list.
+At ss_hot the strobe after the -125 mV overdrive still resolved the right way but late, about 1.05 ns after the strobe, because x - y started within a fraction of a millivolt of zero. Widening the preamplifier pair from 20 um to 28 um (at L = 0.5 um) raised g_m1 by about 18 % and cut the input-referred kick, and func now passes all 8 strobes at all five corners.
