@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss_cold (1.08 V) diode loads sized for a gain of 4 put the preamplifier outputs at 0.06 to 0.23 V, too low to drive the latch's NMOS pair and close to pushing the preamplifier pair into triode.
      - high
      - PMOS bleed sources beside the diode loads, PMOS source followers into the latch pair, and a margin for every stack.
-     - The headroom bench prints each margin at all five corners as the project's own rows. Open: the preamplifier tail has 89 mV at ss_cold and the switch overdrive is 60 to 95 mV against 150 mV at every corner. func passes at ss_cold.
+     - The headroom bench prints each margin at all five corners as the project's own rows, and func and delay run at ss_cold. Open: the switch overdrive is 60 to 94 mV against 150 mV at every corner.
    * - 2
      - The threshold rises with the code, so a search that assumes "the low end decides low" walks a +3 mV seed to code 127 and leaves a 26 mV residual.
      - high
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ff_cold a switch sized for a ratio of 1.5 at ss_cold falls to 1.1, or to 0.99 if the NMOS cross pair returns to vss and conducts in reset.
      - high
      - The NMOS cross pair shares the latch tail and is off in reset, and the switch is sized for g_sw/(g_m/2) of at least 1.5 at every corner.
-     - reset_hold at all five corners, the reset_switch_ratio row (2.3 at ff_cold) and headroom_cross_pair_off.
+     - reset_hold at all five corners, the reset_switch_ratio row (2.26 at ff_cold) and headroom_cross_pair_off.
    * - 7
      - At ss_hot the latch noise referred to the input grows with the switch conductance and the total reaches 0.36 mV against 0.35 mV.
      - medium
      - Latch input pair g_m of at least 2.4 mS with a 400 uA tail, and 55 to 80 fF on each preamplifier output.
-     - The noise bench. Open: the first cut reads 0.50 mV at tt and 0.85 mV at ss_hot, because its reset switch is strong and its preamplifier gain is near 2.6.
+     - The noise bench. Open: the first cut reads 0.44 mV at tt and 0.80 mV at ss_hot, because its reset switch is strong and its preamplifier gain is near 2.2.
    * - 8
      - On two cores the CPU budget counted only trim_residual. The other rows bring it to 85 to 93 core-minutes at 0.5 s a decision.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - I_LSB is mirrored from a fixed current, so the correction goes as 1/g_m1 and a 7.4 mV offset trimmed at 27 C drifts by 1.0 to 1.2 mV.
      - medium (stretch)
      - I_LSB from a reference that tracks g_m1 once the binding rows are met.
-     - trim_drift. Open: the DAC still copies the bias current, and the worst of 20 seeds at ss_hot drifts by 1.01 mV.
+     - trim_drift. Open: the DAC still copies the bias current, so its step follows the absolute temperature through g_m1.
    * - 10
      - The span from mid code up is 63 steps, so the step floor is 18/63 = 0.286 mV.
      - low
