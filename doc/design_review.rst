@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - On two cores the CPU budget counted only trim_residual. The other rows bring it to 85 to 93 core-minutes at 0.5 s a decision.
      - medium
      - One ngspice process for each seed's search, a short bisection, the drift row at four corners and a decision time measured on the first bench.
-     - The trim bench prints decision_cpu_s (0.7 to 1.1 s on eight busy cores, over the 0.5 s budget) and CI's wall time.
+     - The trim bench prints decision_cpu_s (0.65 to 1.11 s on eight busy cores, over the 0.5 s budget), and the whole signoff run took 19 minutes on eight cores.
    * - 9
      - I_LSB is mirrored from a fixed current, so the correction goes as 1/g_m1 and a 7.4 mV offset trimmed at 27 C drifts by 1.0 to 1.2 mV.
      - medium (stretch)
      - I_LSB from a reference that tracks g_m1 once the binding rows are met.
-     - trim_drift. Open: the DAC still copies the bias current, so its step follows the absolute temperature through g_m1.
+     - trim_drift. Open: the DAC still copies the bias current, and the worst of 20 seeds at ss_hot drifts by 1.13 mV.
    * - 10
      - The span from mid code up is 63 steps, so the step floor is 18/63 = 0.286 mV.
      - low

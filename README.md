@@ -17,9 +17,26 @@ While clk is high the latch's reset switch holds x and y together and x - y foll
 
 ## Results
 
-This is the first cut of the whole comparator on schematic transistors with estimated wire loads. Every figure below comes from the schematic, from `signoff run signoff/girt.toml` unless the row says otherwise. Nothing has been drawn or extracted yet, so no row is signed off, and everything not met stands in [signoff/pending](signoff/pending) with its reason.
+This is the first cut of the whole comparator on schematic transistors with estimated wire loads. Every figure below comes from the schematic, made by `signoff run signoff/girt.toml` (through `make test`) in a clean clone. Nothing has been drawn or extracted yet, so no row is signed off, and everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| func, correct strobes of 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| delay at 2 mV, ns | ≤ 1.0 | 0.45 | 0.73 | 0.83 | 0.28 | 0.35 |
+| noise, mV rms, estimate from .noise | ≤ 0.35 | **0.44** | **0.52** | **0.80** | 0.31 | **0.42** |
+| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.63 | | | | |
+| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.20 | 0.20 | 0.23 | 0.18 | 0.23 |
+| largest trim step, mV | ≤ 0.5 | 0.40 | 0.35 | 0.47 | 0.37 | 0.47 |
+| trim span from mid code down, mV | ≥ 18 | 24.7 | 21.2 | 28.9 | 22.9 | 29.4 |
+| trim span from mid code up, mV | ≥ 18 | 24.3 | 20.8 | 28.5 | 22.6 | 28.9 |
+| test-mode count at threshold + 4 mV | 64 | 64 | 64 | 64 | 64 | 64 |
+| test-mode count at threshold - 4 mV | 0 | 0 | 0 | 0 | 0 | 0 |
+| power at mid code, mW | ≤ 1.6 | 1.58 | | | | |
+| reset conductance, clk high, uS | > 0 | 2191 | 3251 | 3048 | 1602 | 1462 |
+| reset conductance, clk low, uS | < 0 | -1040 | -992 | -837 | -1273 | -1065 |
+| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.70 | **1.13** | 0.52 | 0.77 |
+
+Figures in bold miss their limit. The delay and noise rows bind on extracted transistors, which are not available until the core is drawn. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure. The project's own headroom rows (an operating-point margin for every stack) are met at all five corners except the reset switch's gate overdrive, which is 60 to 94 mV against 150 mV. The trim bench reports 0.65 to 1.11 s of CPU for one decision, and the whole `signoff run` took 19 minutes on eight cores.
 
 ## Getting started
 
