@@ -59,12 +59,12 @@ def level_at(times: list[float], values: list[float], when: float) -> float:
 
 
 def decode_frames(times: list[float], clock: list[float], tout: list[float], tvalid: list[float],
-                  vdd: float, lead: float = 20e-12) -> list[int]:
+                  vdd: float, early: float = 20e-12) -> list[int]:
     """Counts shifted out MSB first, read just before each falling clk edge while tvalid is high."""
     high, low = 0.8 * vdd, 0.2 * vdd
     frames, bits = [], []
     for edge in falling_edges(times, clock, vdd):
-        valid, data = level_at(times, tvalid, edge - lead), level_at(times, tout, edge - lead)
+        valid, data = level_at(times, tvalid, edge - early), level_at(times, tout, edge - early)
         for name, level in (("tvalid", valid), ("tout", data)):
             if low < level < high:
                 raise FrameError(f"{name} is {level:.3f} V at the clk edge at {edge * 1e9:.3f} ns")

@@ -36,7 +36,7 @@ This is the first cut of the whole comparator on schematic transistors with esti
 | reset conductance, clk low, uS | < 0 | -1040 | -992 | -837 | -1273 | -1065 |
 | drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.70 | **1.13** | 0.52 | 0.77 |
 
-Figures in bold miss their limit. The delay and noise rows bind on extracted transistors, which are not available until the core is drawn. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure. The project's own headroom rows (an operating-point margin for every stack) are met at all five corners except the reset switch's gate overdrive, which is 60 to 94 mV against 150 mV. The trim bench reports 0.65 to 1.11 s of CPU for one decision, and the whole `signoff run` took 19 minutes on eight cores.
+Figures in bold miss their limit. The delay and noise rows bind on extracted transistors, which are not available until the core is drawn. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure. The project's own headroom rows (an operating-point margin for every stack) are met at all five corners except the reset switch's gate overdrive, which is 60 to 94 mV against 150 mV. The trim bench reports 0.65 to 1.11 s of CPU for one decision, and the whole `signoff run` takes about 18 minutes on eight cores.
 
 ## Getting started
 
