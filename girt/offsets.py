@@ -35,14 +35,18 @@ osdi {models}/osdi/mosvar.osdi
 """
 
 
+def write_spiceinit(folder: Path) -> None:
+    """A .spiceinit that loads the kit's OSDI models on one thread."""
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT.format(models=MODELS))
+
+
 def offset(seed: int, folder: Path) -> float:
     run = folder / f"seed_{seed}"
     run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT.format(models=MODELS))
+    write_spiceinit(run)
     header = run / "header.spice"
     header.write_text(HEADER.format(seed=seed, models=MODELS))
-    netlist = run / "cells.spice"
-    netlist.write_text("".join((ROOT / "netlist" / f"{block}.sp").read_text() for block in BLOCKS))
+    netlist = folder / "cells.spice"
     with tester.NgspiceComparator(header, netlist, folder=run, name="offset", includes=tester.LEVELS) as comparator:
         return tester.threshold(comparator, MID_CODE)
 
@@ -56,6 +60,9 @@ def main() -> int:
     options = parser.parse_args()
 
     seeds = list(range(options.seed, options.seed + options.samples))
+    options.folder.mkdir(parents=True, exist_ok=True)
+    (options.folder / "cells.spice").write_text(
+        "".join((ROOT / "netlist" / f"{block}.sp").read_text() for block in BLOCKS))
     try:
         with ProcessPoolExecutor(options.workers) as pool:
             offsets = list(pool.map(offset, seeds, [options.folder] * len(seeds)))

@@ -83,8 +83,7 @@ def decode_frames(times: list[float], clock: list[float], tout: list[float], tva
 def write_deck(setup: tester.Setup, code: int, vin: float, name: str) -> Path:
     if not LIBRARY.is_file():
         raise FrameError(f"{LIBRARY} is missing; build it with rtl/build_cosim.sh")
-    includes = [setup.header, setup.netlist, tester.STANDARD_CELLS, ROOT / "netlist" / "girt_core.sp",
-                ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir", LOGIC]
+    includes = [setup.header, setup.netlist, *tester.LEVELS, LOGIC]
     for path in includes:
         if not Path(path).is_file():
             raise FrameError(f"{path} is missing")

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from girt.offsets import MODELS, write_spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 FAKES = ROOT / "tests" / "cases" / "fake_blocks.cir"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 KT_OVER_C = 1.380649e-23 * 300.15 / 1e-12
 
 DEFAULTS = dict(fake_supply_r=1e9, fake_gm=2e-3, fake_load_r=2e3, fake_offset=0, fake_ilsb=0.4e-6,
@@ -29,8 +30,7 @@ def run_bench(bench, tmp_path, models=False, **fake):
     header = [f"* {bench} on stand-in blocks", ".temp 27", ".param vdd=1.2"]
     if models:
         header.insert(1, f".lib {MODELS}/models/cornerMOSlv.lib mos_tt")
-        (tmp_path / ".spiceinit").write_text(
-            "set num_threads=1\n" + "".join(f"osdi {MODELS}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs")))
+        write_spiceinit(tmp_path)
     header += [f".param {name}={value:.12g}" for name, value in parameters.items()]
     header.append(f".include {FAKES}")
     deck = tmp_path / f"{bench}.sp"
