@@ -26,7 +26,7 @@ let pn = v(xdut.pn)
 let fp = v(xdut.xcore.xlat.fp)
 let fn = v(xdut.xcore.xlat.fn)
 let ltail = v(xdut.xcore.xlat.tail)
-let balance = v(xdut.xcore.x)
+let balance = v(xdut.x)
 let preamp_tail_vds_mv = 1e3 * ptail
 let preamp_pair_vds_mv = 1e3 * (min(pp, pn) - ptail)
 let follower_source_vds_mv = 1e3 * (supply - max(fp, fn))

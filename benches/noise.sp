@@ -10,12 +10,12 @@ vinn inn_drive 0 dc 0.6
 
 .control
 ac dec 20 1k 100G
-let gain = abs(v(xdut.xcore.x) - v(xdut.xcore.y))
+let gain = abs(v(xdut.x) - v(xdut.y))
 let gain_dc = gain[0]
 set gain_dc = $&gain_dc
 echo "gain_xy = $&gain_dc"
 
-noise v(xdut.xcore.x, xdut.xcore.y) vinp dec 20 1k 100G
+noise v(xdut.x, xdut.y) vinp dec 20 1k 100G
 setplot noise1
 let vout2 = integ(onoise_spectrum * onoise_spectrum)
 let vn_mv = 1e3 * sqrt(vout2[length(vout2) - 1]) / $gain_dc

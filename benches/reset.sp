@@ -1,7 +1,7 @@
 * girt reset: differential conductance at the latch outputs with clk high and low
 .include netlist/girt_core.sp
 
-* the chain of girt_core and girt, opened at x and y for the probe source
+* girt_core with the trim DAC and bias, its x and y ports opened for the probe source
 vsupply vdd 0 {vdd}
 ibias vdd ibias 20u
 vinp inp 0 0.6
@@ -9,10 +9,8 @@ vinn inn 0 0.6
 vclk clk 0 {vdd}
 vtrim6 trim6 0 {vdd}
 xbias ibias vbn vbp vdd 0 girt_bias
-xpre inp inn pp pn vbn vbp vdd 0 girt_preamp
+xcore inp inn pp pn x y clk outp outn vbn vbp vdd 0 girt_core
 xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
-xlat pp pn x y clk vbn vbp vdd 0 girt_latch
-xbuf x y clk outp outn vdd 0 girt_outbuf
 cpp pp 0 25f
 cpn pn 0 25f
 cx x 0 5f

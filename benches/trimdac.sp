@@ -8,7 +8,7 @@ vinp inp_drive 0 0.6
 vinn inn_drive 0 0.6
 
 .control
-save v(xdut.xcore.x) v(xdut.xcore.y) v(vdd)
+save v(xdut.x) v(xdut.y) v(vdd)
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -36,7 +36,7 @@ while code < 128
   alter vinp dc = 0.6 + vin / 2
   alter vinn dc = 0.6 - vin / 2
   op
-  let error = v(xdut.xcore.x) - v(xdut.xcore.y)
+  let error = v(xdut.x) - v(xdut.y)
   set error = $&error
   destroy $curplot
   setplot $home
@@ -47,7 +47,7 @@ while code < 128
     alter vinp dc = 0.6 + vin / 2
     alter vinn dc = 0.6 - vin / 2
     op
-    let error = v(xdut.xcore.x) - v(xdut.xcore.y)
+    let error = v(xdut.x) - v(xdut.y)
     set error = $&error
     destroy $curplot
     setplot $home

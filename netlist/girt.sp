@@ -1,6 +1,6 @@
 * girt: comparator core, trim DAC and bias
 .subckt girt inp inn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 outp outn vdd vss
-xcore inp inn pp pn clk outp outn vbn vbp vdd vss girt_core
+xcore inp inn pp pn x y clk outp outn vbn vbp vdd vss girt_core
 xtrim pp pn trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vdd vss girt_trimdac
 xbias ibias vbn vbp vdd vss girt_bias
 
@@ -9,4 +9,12 @@ cdacp pp vss 10f
 cdacn pn vss 10f
 cvbn vbn vss 20f
 cvbp vbp vss 20f
+
+* estimated wire loads inside the core
+* They stand in for the core's wiring until the extracted core replaces the schematic.
+cpp pp vss 15f
+cpn pn vss 15f
+cx x vss 5f
+cy y vss 5f
+cclk clk vss 10f
 .ends
