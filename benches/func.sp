@@ -3,49 +3,7 @@
 .include netlist/girt.sp
 .include benches/harness.cir
 
-* strobe k falls at 1+2k ns, the input moves on the rising edge before it
-vclk clk_drive 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
-.param big=62.5m small=0.975m
-vinp inp_drive 0 pwl(0 {0.6-big} 2n {0.6-big} 2.05n {0.6+small} 4n {0.6+small} 4.05n {0.6-small} 6n {0.6-small} 6.05n {0.6+small}
-+ 8n {0.6+small} 8.05n {0.6-small} 10n {0.6-small} 10.05n {0.6+big} 12n {0.6+big} 12.05n {0.6-small} 14n {0.6-small} 14.05n {0.6+small}
-+ 16n {0.6+small} 16.05n {0.6-small} 18n {0.6-small} 18.05n {0.6+small})
-vinn inn_drive 0 pwl(0 {0.6+big} 2n {0.6+big} 2.05n {0.6-small} 4n {0.6-small} 4.05n {0.6+small} 6n {0.6+small} 6.05n {0.6-small}
-+ 8n {0.6-small} 8.05n {0.6+small} 10n {0.6+small} 10.05n {0.6-big} 12n {0.6-big} 12.05n {0.6+small} 14n {0.6+small} 14.05n {0.6-small}
-+ 16n {0.6-small} 16.05n {0.6+small} 18n {0.6+small} 18.05n {0.6-small})
-
-.control
-save v(outp) v(outn) v(vdd)
-tran 10p 21.5n
-
-* strobes 0 and 5 are the overdrives, every other strobe is a test. Each must be
-* valid 1.0 ns after the strobe's midpoint and still held at the end of the next reset.
-let high = 0.8 * v(vdd)
-let low = 0.2 * v(vdd)
-let correct = 0
-let k = 1
-while k < 10
-  if k ne 5
-    let ok = 1
-    let tsettled = 2.025e-9 + 2e-9 * k
-    let theld = 2.95e-9 + 2e-9 * k
-    meas tran p1 find v(outp) at=$&tsettled
-    meas tran n1 find v(outn) at=$&tsettled
-    meas tran p2 find v(outp) at=$&theld
-    meas tran n2 find v(outn) at=$&theld
-    if k % 2 eq 1
-      if p1 < high[0] or n1 > low[0] or p2 < high[0] or n2 > low[0]
-        let ok = 0
-      end
-    else
-      if n1 < high[0] or p1 > low[0] or n2 < high[0] or p2 > low[0]
-        let ok = 0
-      end
-    end
-    echo "strobe $&k ok $&ok"
-    let correct = correct + ok
-  end
-  let k = k + 1
-end
-echo "correct = $&correct"
-.endc
+* a 0.95 ns reset
+.param low=950p move=2n
+.include benches/strobes.cir
 .end

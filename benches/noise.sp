@@ -1,24 +1,136 @@
-* girt noise: .noise with clk held high, integrated at x-y and referred to the input
+* girt noise: .noise at x-y with clk high and at the balanced point with clk low, referred to the input
 .include netlist/girt_core.sp
 .include netlist/girt.sp
 .include benches/harness.cir
 
+* Newton starts the clk-low point from the track-phase operating point, which the control section
+* measures first. The bias input and the nets at the girt level are set as well as x and y, because
+* a plain Newton start that fails falls back to gmin stepping, and that lands on a latched solution
+* (seen at ss_cold and ss_hot with x and y alone).
+.param clk_level={vdd} start_x={vdd/2} start_y={vdd/2} start_pp={vdd/2} start_pn={vdd/2}
++ start_vbn={vdd/2} start_vbp={vdd/2} start_ibias={vdd/2}
+.nodeset v(xdut.x)={start_x} v(xdut.y)={start_y} v(xdut.pp)={start_pp} v(xdut.pn)={start_pn}
++ v(xdut.vbn)={start_vbn} v(xdut.vbp)={start_vbp} v(ibias)={start_ibias}
+
 * the 100 ohm sources are noiseless, so the figure is the comparator's own
-vclk clk_drive 0 {vdd}
-vinp inp_drive 0 dc 0.6 ac 1
-vinn inn_drive 0 dc 0.6
+vclk clk_drive 0 {clk_level}
+vinp inp_drive 0 dc 0.6 ac 0.5
+vinn inn_drive 0 dc 0.6 ac 0.5 180
 
 .control
-ac dec 20 1k 100G
-let gain = abs(v(xdut.x) - v(xdut.y))
-let gain_dc = gain[0]
-set gain_dc = $&gain_dc
-echo "gain_xy = $&gain_dc"
+set limit_mv = 5
 
+* Every analysis must open a plot of its own. One that fails leaves the last plot current,
+* and its vectors would be read as this phase's, so the run stops instead.
+
+* track phase, clk high
+set before = $curplot
+op
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-high operating point failed, so no vn_mv"
+  quit 1
+end
+
+* each start takes effect at the reset below
+foreach net x y pp pn vbn vbp
+  let start = v(xdut.$net)
+  alterparam start_$net = $&start
+end
+let start = v(ibias)
+alterparam start_ibias = $&start
+
+set before = $curplot
+ac dec 20 1k 100G
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-high ac analysis failed, so no vn_mv"
+  quit 1
+end
+let gain = abs(v(xdut.x) - v(xdut.y))
+let gain_track = gain[0]
+set gain_track = $&gain_track
+echo "gain_track = $gain_track"
+
+set before = $curplot
 noise v(xdut.x, xdut.y) vinp dec 20 1k 100G
-setplot noise1
-let vout2 = integ(onoise_spectrum * onoise_spectrum)
-let vn_mv = 1e3 * sqrt(vout2[length(vout2) - 1]) / $gain_dc
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-high noise analysis failed, so no vn_mv"
+  quit 1
+end
+let vt_mv = 1e3 * onoise_total
+set vt_mv = $&vt_mv
+echo "vt_mv = $vt_mv"
+
+* regeneration phase, clk low
+alterparam clk_level = 0
+reset
+
+set before = $curplot
+op
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-low operating point failed, so no vn_mv"
+  quit 1
+end
+let regen_imbalance_mv = 1e3 * abs(v(xdut.x) - v(xdut.y))
+set regen_imbalance_mv = $&regen_imbalance_mv
+echo "regen_imbalance_mv = $regen_imbalance_mv"
+if regen_imbalance_mv gt $limit_mv
+  echo "Error: noise bench: the clk-low operating point lies $regen_imbalance_mv mV from balance, over $limit_mv mV, so it is not the balanced point (Newton may have latched) and there is no vn_mv"
+  quit 1
+end
+
+set before = $curplot
+ac dec 20 1k 100G
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-low ac analysis failed, so no vn_mv"
+  quit 1
+end
+let gain = abs(v(xdut.x) - v(xdut.y))
+let gain_regen = gain[0]
+set gain_regen = $&gain_regen
+echo "gain_regen = $gain_regen"
+
+set before = $curplot
+noise v(xdut.x, xdut.y) vinp dec 20 1k 100G
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the clk-low noise analysis failed, so no vn_mv"
+  quit 1
+end
+let vr_mv = 1e3 * onoise_total
+set vr_mv = $&vr_mv
+echo "vr_mv = $vr_mv"
+
+* ac and noise each solve the operating point again, so check that it stayed balanced
+set before = $curplot
+op
+strcmp stale $curplot $before
+if $stale = 0
+  echo "Error: noise bench: the second clk-low operating point failed, so no vn_mv"
+  quit 1
+end
+let imbalance_after_mv = 1e3 * abs(v(xdut.x) - v(xdut.y))
+if imbalance_after_mv gt $limit_mv
+  echo "Error: noise bench: the clk-low operating point moved to $&imbalance_after_mv mV from balance, over $limit_mv mV, so there is no vn_mv"
+  quit 1
+end
+
+* A comparator with no gain in either phase has no input-referred figure.
+if $gain_track le 0 or $gain_regen le 0
+  echo "Error: noise bench: a gain to x-y is zero (track $gain_track, regeneration $gain_regen), so no vn_mv"
+  quit 1
+end
+
+* both parts referred through the sum of the gains
+let vn_track_mv = $vt_mv / $gain_track
+let vn_rss_mv = sqrt($vt_mv ^ 2 + $vr_mv ^ 2) / ($gain_track + $gain_regen)
+let vn_mv = ($vt_mv + $vr_mv) / ($gain_track + $gain_regen)
+echo "vn_track_mv = $&vn_track_mv"
+echo "vn_rss_mv = $&vn_rss_mv"
 echo "vn_mv = $&vn_mv"
 .endc
 .end

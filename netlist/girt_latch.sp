@@ -2,8 +2,8 @@
 .subckt girt_latch inp inn outp outn clk vbn vbp vdd vss
 
 * PMOS followers, 75 uA each
-XMfs1 fp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6        ; short L keeps the drain small on the fast node
-XMfs2 fn vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
+XMfs1 fp vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6        ; short L keeps the drain small on the fast node
+XMfs2 fn vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6
 XMf1 vss inp fp vdd sg13_lv_pmos w=12u l=0.25u ng=2        ; lifts pp by one VSG, and takes the kickback
 XMf2 vss inn fn vdd sg13_lv_pmos w=12u l=0.25u ng=2
 
@@ -11,8 +11,8 @@ XMf2 vss inn fn vdd sg13_lv_pmos w=12u l=0.25u ng=2
 XMi1 outn fp tail vss sg13_lv_nmos w=20u l=0.13u ng=4      ; gm near 2.4 mS at 200 uA
 XMi2 outp fn tail vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* tail, 20 bias units
-XMt tail vbn vss vss sg13_lv_nmos w=160u l=1u ng=40       ; 400 uA copy of the 20 uA unit
+* tail, 23 bias units
+XMt tail vbn vss vss sg13_lv_nmos w=184u l=1u ng=46       ; 460 uA copy of the 20 uA unit
 
 * cross pairs
 * The NMOS pair shares the tail, so it is off in reset and only the PMOS pair's gm is left for the switch to beat.
@@ -22,5 +22,5 @@ XMp1 outp outn vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4     ; must source the who
 XMp2 outn outp vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4
 
 * reset switch
-XMsw outp clk outn vss sg13_lv_nmos w=40u l=0.13u ng=8     ; breaks a latched state within the 1 ns reset
+XMsw outp clk outn vss sg13_lv_nmos w=24u l=0.3u ng=6     ; L=0.3u lowers VT for 175 mV of overdrive at the balance point, W breaks a latched state within the reset
 .ends

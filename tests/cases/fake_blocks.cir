@@ -33,6 +33,10 @@ bsinkn outn vss i = {fake_ilsb} * (127 - v(code))
 
 * x - y driven by fake_latch_gm * (inp - inn), a clk-dependent conductance between x and y,
 * followers at 1.0 V, tail at 0.3 V, balance point at 0.5 V
+* The conductance is linear in clk (fake_g_slope, zero at fake_g_zero) plus a step from fake_g_low
+* to fake_g_high within a few picoseconds of clk crossing half the supply. fake_cubic saturates a
+* regenerating pair. fake_kick is a current from x to y with clk low only, which shifts the balanced
+* point, and past the fold of the cubic only a latched solution is left.
 .subckt girt_latch inp inn outp outn clk vbn vbp vdd vss
 vfp fp vss 1.0
 vfn fn vss 1.0
@@ -42,7 +46,10 @@ rx outp balance 1e9
 ry outn balance 1e9
 gx balance outp inp inn {fake_latch_gm / 2}
 gy outn balance inp inn {fake_latch_gm / 2}
-bconductance outp outn i = (v(outp) - v(outn)) * {fake_g_slope} * (v(clk) - {fake_g_zero})
+bconductance outp outn i = (v(outp) - v(outn)) * ({fake_g_slope} * (v(clk) - {fake_g_zero})
++ + {fake_g_low} + ({fake_g_high} - {fake_g_low}) * 0.5 * (1 + tanh((v(clk) - 0.5 * v(vdd)) / 0.01))
++ + {fake_cubic} * (v(outp) - v(outn)) * (v(outp) - v(outn)))
++ + {fake_kick} * (v(vdd) - v(clk)) / v(vdd)
 rnoise outp outn {fake_noise_r}
 cnoise outp outn {fake_noise_c}
 .ends
