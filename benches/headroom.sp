@@ -15,7 +15,7 @@ xcross_replica cross_drain cross_gate cross_source 0 sg13_lv_nmos w=4u l=0.13u n
 vswitch_drain switch_drain 0 0.6
 vswitch_gate switch_gate 0 0.6
 vswitch_source switch_source 0 0
-xswitch_replica switch_drain switch_gate switch_source 0 sg13_lv_nmos w=14u l=0.3u ng=2
+xswitch_replica switch_drain switch_gate switch_source 0 sg13_lv_nmos w=14u l=0.4u ng=2
 
 .control
 op
@@ -56,7 +56,7 @@ alter vswitch_source dc = $balance
 alter vswitch_drain dc = $balance + 0.05
 dc vswitch_gate $balance $supply 1m
 let switch_current = -i(vswitch_drain)
-meas dc switch_gate_v when switch_current=4.667e-6
+meas dc switch_gate_v when switch_current=3.5e-6
 let switch_vgs = switch_gate_v - $balance
 let switch_overdrive_mv = 1e3 * ($supply - $balance - switch_vgs)
 echo "switch_overdrive_mv = $&switch_overdrive_mv"

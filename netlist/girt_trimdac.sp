@@ -7,8 +7,8 @@
 * about 8 % per 200 mV of VDS and would otherwise follow vdd through the PMOS diode.
 XMcopy copy vbn vss vss sg13_lv_nmos w=4u l=1u ng=1             ; half a bias unit, same finger
 XMcascode fold cascode copy vss sg13_lv_nmos w=14u l=0.5u ng=2  ; about the density of XMbiastop
-XMfold fold fold vdd vdd sg13_lv_pmos w=80u l=4u ng=20          ; low VSG for cascode headroom at ss_cold
-XMfeed unit fold vdd vdd sg13_lv_pmos w=16u l=4u ng=4           ; 4 of 20 fingers, long L against the VSD step
+XMfold fold fold vdd vdd sg13_lv_pmos w=72u l=4u ng=18          ; low VSG for cascode headroom at ss_cold
+XMfeed unit fold vdd vdd sg13_lv_pmos w=16u l=4u ng=4           ; 4 of 18 fingers, long L against the VSD step
 
 * cascode gate
 XMbiascopy cascode_fold vbn vss vss sg13_lv_nmos w=0.8u l=1u ng=1        ; 2 uA, only sets a gate voltage
