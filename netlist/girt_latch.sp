@@ -1,9 +1,9 @@
 * girt_latch: follower-fed NMOS pair into a cross-coupled latch with one reset switch
 .subckt girt_latch inp inn outp outn clk vbn vbp vdd vss
 
-* PMOS followers, 75 uA each
-XMfs1 fp vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6        ; short L keeps the drain small on the fast node
-XMfs2 fn vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6
+* PMOS followers, 65 uA each
+XMfs1 fp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6        ; short L keeps the drain small on the fast node
+XMfs2 fn vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XMf1 vss inp fp vdd sg13_lv_pmos w=12u l=0.25u ng=2        ; lifts pp by one VSG, and takes the kickback
 XMf2 vss inn fn vdd sg13_lv_pmos w=12u l=0.25u ng=2
 
