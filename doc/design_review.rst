@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's process specification and mismatch model, and each finding below was fixed in the plan. A second reading of the plan added the last three rows. The last column names the bench or run here that covers each case, and *open* marks what the first cut of the comparator does not cover yet. Figures are from the schematic, made by ``signoff sim signoff/girt.toml BENCH --corner C`` or by ``signoff run signoff/girt.toml``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's process specification and mismatch model, and each finding below was fixed in the plan. A second reading of the plan added rows 11 to 13. The first cut of the whole comparator was then reviewed on a clean-clone run and outside CI, and rows 14 to 25 come from that review and from one more reading of the changed plan. The last column names the bench or run here that covers each case, and *open* marks what the first cut of the comparator does not cover yet. Figures are from the schematic, made by ``signoff sim signoff/girt.toml BENCH --corner C`` or by ``signoff run signoff/girt.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss_cold (1.08 V) diode loads sized for a gain of 4 put the preamplifier outputs at 0.06 to 0.23 V, too low to drive the latch's NMOS pair and close to pushing the preamplifier pair into triode.
      - high
      - PMOS bleed sources beside the diode loads, PMOS source followers into the latch pair, and a margin for every stack.
-     - The headroom bench prints each margin at all five corners as the project's own rows, and func and delay run at ss_cold. Open: the switch overdrive is 60 to 94 mV against 150 mV at every corner.
+     - The headroom bench prints each margin at all five corners as the project's own rows, and func and delay run at ss_cold.
    * - 2
      - The threshold rises with the code, so a search that assumes "the low end decides low" walks a +3 mV seed to code 127 and leaves a 26 mV residual.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With clk low the operating point has three solutions, and the mid-code asymmetry steers it into a latched one with positive conductance. A late-releasing switch also passes a clk-low test.
      - medium
      - A 0 V source between x and y holds them equal with the common mode free, and its conductance is read with clk high and low. A clk sweep gives the level where the sign changes.
-     - The reset bench (g_on_us, g_off_us, clk_zero_v). Open: the narrow-switch fault is not planted yet.
+     - The reset bench (g_on_us, g_off_us, clk_zero_v) and the narrow_reset_switch fault, which reset_hold catches.
    * - 5
      - After a decision at ss_cold, equalising x and y puts both above the buffer's trip point, so outp and outn both go high and mismatch picks the held state. A large next input during reset also fires an inverter.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ff_cold a switch sized for a ratio of 1.5 at ss_cold falls to 1.1, or to 0.99 if the NMOS cross pair returns to vss and conducts in reset.
      - high
      - The NMOS cross pair shares the latch tail and is off in reset, and the switch is sized for g_sw/(g_m/2) of at least 1.5 at every corner.
-     - reset_hold at all five corners, the reset_switch_ratio row (2.26 at ff_cold) and headroom_cross_pair_off.
+     - reset_hold at all five corners, the reset_switch_ratio row (4.8 at ff_cold) and headroom_cross_pair_off.
    * - 7
      - At ss_hot the latch noise referred to the input grows with the switch conductance and the total reaches 0.36 mV against 0.35 mV.
      - medium
      - Latch input pair g_m of at least 2.4 mS with a 400 uA tail, and 55 to 80 fF on each preamplifier output.
-     - The noise bench. Open: the first cut reads 0.44 mV at tt and 0.80 mV at ss_hot, because its reset switch is strong and its preamplifier gain is near 2.2.
+     - The noise bench. Open: see row 14.
    * - 8
      - On two cores the CPU budget counted only trim_residual. The other rows bring it to 85 to 93 core-minutes at 0.5 s a decision.
      - medium
@@ -77,3 +77,63 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - A second configuration of kind analog for girt_core with the delay, noise and model_delay rows on the extracted netlist, and the estimated wire loads kept in every schematic run.
      - Open: the layout is not drawn yet, so the configuration stands on the pending list. Every schematic run keeps its wire loads.
+   * - 14
+     - The noise estimate used the track phase alone and divided a strong switch's sampled noise by a track gain of 0.57, so it read 0.80 mV at ss_hot, while the input pair keeps driving the latch through regeneration with a gain near 2.
+     - high
+     - The estimate covers both parts of the amplify phase, (v_t + v_r)/(A_t + A_r).
+     - The noise bench at every corner, with tests on stand-in blocks (known answers in both orders, a latched clk-low point and a zero gain that must fail). Open: the bound reads 0.33 to 0.48 mV against 0.35 mV, see doc/notes/noise-two-phase.md.
+   * - 15
+     - The preamplifier gain was 2.0 to 2.6, half the intended four, so the latch noise was referred through half the gain.
+     - high
+     - A gain row of the project's own, 3.5 to 4.5.
+     - preamp_gain at every corner. Open: the gain reads 1.9 to 2.6, because more gain loses the strobe after an overdrive, see doc/notes/preamp-gain-recovery.md.
+   * - 16
+     - With slow NMOS and fast PMOS the switch sat within 60 to 94 mV of its threshold, the ratio fell to about 1.0 and every small strobe repeated the last decision.
+     - high
+     - More switch overdrive and a ratio of at least 1.5 at the skews.
+     - reset_switch_ratio and headroom_switch_overdrive at the five corners, and the crossings in doc/crossings.md. The 36 um / 0.4 um switch reads a ratio of 4.8 to 5.7 and 199 to 275 mV of overdrive at the corners, and func passes at all four skews.
+   * - 17
+     - With the reset cut to 0.8 ns the strobes after each 125 mV overdrive decided wrong at tt, ss_cold and ss_hot.
+     - medium
+     - Every func strobe must decide right with a 0.7 ns reset.
+     - reset_margin at every corner and at the crossings. Open: 6 of 8 at most corners, the preamplifier being the slow part, see doc/notes/reset-margin.md.
+   * - 18
+     - The bias block's NMOS line carried 23.5 uA for a 20 uA input, because its copy sat at a larger VDS than the input diode.
+     - medium
+     - Each line within 2 % of the input at every corner.
+     - bias_nmos_line and bias_pmos_line at every corner (within 0.9 %), with tests of the bench on a stand-in, and the crossings.
+   * - 19
+     - 1.58 mW against 1.6 mW left 20 uW for extraction and any recovery fix.
+     - medium
+     - Aim for 0.1 mW of margin once the bias is mended.
+     - power at tt. Open in part: 1.52 mW, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot.
+   * - 20
+     - A clean-clone CI run took 171 core-minutes, 86 minutes on two cores before the extracted core, the flow and the faults.
+     - medium
+     - At most 100 core-minutes, decisions under 0.4 s, a whole run timed.
+     - The decision time printed by the trim bench and the README's timing of a clean-clone run.
+   * - 21
+     - A gain-4 preamplifier still read -14 mV at pp - pn 0.9 ns after a 125 mV overdrive at ss_hot.
+     - high
+     - Less output capacitance and a swing limit near the signal instead of more current.
+     - reset_margin, func and preamp_gain. Open: a MOS clamp between pp and pn grows by e per 35 mV and could not both stay clear of the gain and hold the swing, and DAC cascodes that cut 30 fF slowed the recovery at ss_hot, see doc/notes/preamp-gain-recovery.md.
+   * - 22
+     - At 0.4 s a decision the tester rows alone take 43 core-minutes, before extraction, the flow, the model and the faults.
+     - medium
+     - A shorter decision deck, taken only where the same seeds decide alike, and a whole run timed.
+     - make decide-check, which runs the old and new decks decision by decision on the same seeds, and the README's timing.
+   * - 23
+     - Once girt_core replaces its children, the reset bench, which built the chain from the children, stops on an unknown subcircuit, and the narrow-switch fault patches a netlist that no bench simulates.
+     - high
+     - x and y are ports of girt_core, the reset bench instantiates girt_core, and the fault patches the schematic and the layout script together.
+     - reset_hold and the narrow_reset_switch fault.
+   * - 24
+     - At ss_hot the bound read 0.333 mV with a gain-4 preamplifier, and the split of the gain between the phases was not measured.
+     - high
+     - Recheck noise after every switch change, lower the latch's own noise, and check A_t/A_r with a step at the strobe.
+     - The noise bench after each switch change (doc/notes/reset-switch-skew.md) and the split bench. The step flips at 35 to 45 times the ratio of the gains, because the preamplifier and follower poles delay the step, so it cannot verify the split, see doc/notes/gain-split-step.md.
+   * - 25
+     - A PMOS switch reads a ratio of 0.002 at ss_cold, and the skews were judged by the ratio alone.
+     - medium
+     - No PMOS half, and func with a 0.7 ns reset at the skews as well.
+     - doc/crossings.md, which runs func and reset_margin at the four skews.
