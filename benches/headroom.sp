@@ -1,11 +1,16 @@
 * girt headroom: the operating-point margins of every stack, clk high, mid code, zero input
 .include netlist/girt_core.sp
-.include netlist/girt.sp
-.include benches/harness.cir
 
-vclk clk_drive 0 {vdd}
-vinp inp_drive 0 0.6
-vinn inn_drive 0 0.6
+* girt_core with the trim DAC and bias at the top level, so that its inner nets are one level down
+vsupply vdd 0 {vdd}
+ibias vdd ibias 20u
+vinp inp 0 0.6
+vinn inn 0 0.6
+vclk clk 0 {vdd}
+vtrim6 trim6 0 {vdd}
+xbias ibias vbn vbp vdd 0 girt_bias
+xcore inp inn pp pn x y clk outp outn vbn vbp vdd 0 girt_core
+xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
 
 * replicas of the NMOS cross pair and the reset switch, for their thresholds at the operating point
 vcross_drain cross_drain 0 0.6
@@ -20,13 +25,13 @@ xswitch_replica switch_drain switch_gate switch_source 0 sg13_lv_nmos w=14u l=0.
 .control
 op
 let supply = v(vdd)
-let ptail = v(xdut.xcore.xpre.tail)
-let pp = v(xdut.pp)
-let pn = v(xdut.pn)
-let fp = v(xdut.xcore.xlat.fp)
-let fn = v(xdut.xcore.xlat.fn)
-let ltail = v(xdut.xcore.xlat.tail)
-let balance = v(xdut.x)
+let ptail = v(xcore.xpre.tail)
+let pp = v(pp)
+let pn = v(pn)
+let fp = v(xcore.xlat.fp)
+let fn = v(xcore.xlat.fn)
+let ltail = v(xcore.xlat.tail)
+let balance = v(x)
 let preamp_tail_vds_mv = 1e3 * ptail
 let preamp_pair_vds_mv = 1e3 * (min(pp, pn) - ptail)
 let follower_source_vds_mv = 1e3 * (supply - max(fp, fn))

@@ -12,6 +12,5 @@ ac dec 10 1k 10G
 let response = abs(v(xdut.pp) - v(xdut.pn))
 let gain = response[0]
 echo "gain = $&gain"
-meas ac bandwidth_hz when response=gain*0.7071 fall=1
 .endc
 .end

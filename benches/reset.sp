@@ -11,10 +11,10 @@ vtrim6 trim6 0 {vdd}
 xbias ibias vbn vbp vdd 0 girt_bias
 xcore inp inn pp pn x y clk outp outn vbn vbp vdd 0 girt_core
 xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
-cpp pp 0 25f
-cpn pn 0 25f
-cx x 0 5f
-cy y 0 5f
+
+* wires to the trim DAC, as in girt.sp
+cpp pp 0 10f
+cpn pn 0 10f
 
 * holds x and y equal and leaves their common mode free
 vxy x y 0

@@ -10,11 +10,4 @@ cdacn pn vss 10f
 cvbn vbn vss 20f
 cvbp vbp vss 20f
 
-* estimated wire loads inside the core
-* They stand in for the core's wiring until the extracted core replaces the schematic.
-cpp pp vss 15f
-cpn pn vss 15f
-cx x vss 5f
-cy y vss 5f
-cclk clk vss 10f
 .ends

@@ -22,5 +22,5 @@ XMp1 outp outn vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4     ; must source the who
 XMp2 outn outp vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4
 
 * reset switch
-XMsw outp clk outn vss sg13_lv_nmos w=36u l=0.4u ng=8     ; long L lowers VT for 150 mV of overdrive at the balance point even with slow NMOS, W breaks a latched state within the reset
+XMsw outp clk outn vss sg13_lv_nmos w=48u l=0.4u ng=8     ; long L lowers VT for 150 mV of overdrive at the balance point even with slow NMOS, W breaks a latched state within the reset
 .ends
