@@ -13,7 +13,7 @@ from girt import tester
 
 ROOT = tester.ROOT
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-BLOCKS = ("girt_bias", "girt_preamp", "girt_trimdac", "girt_latch", "girt_outbuf")
+BLOCKS = ("girt_bias", "girt_preamp", "girt_trimdac", "girt_latch", "girt_outbuf", "girt_core")
 MID_CODE = 64
 
 HEADER = """* tt, mismatch seed {seed}

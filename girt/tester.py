@@ -27,12 +27,13 @@ RESOLUTION = 20e-6
 DEFAULT_VDD = 1.2
 DRIFT_REFERENCE_TEMP = 27
 
-TRAN = "tran 10p 2.9n"
+TRAN = "tran 10p 2.45n"
 FRAGMENT = ROOT / "benches" / "decide.cir"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Levels above the leaf cells and the bench harness, included ahead of the fragment
-LEVELS = (STANDARD_CELLS, ROOT / "netlist" / "girt_core.sp", ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir")
+# The level above the cells and the bench harness, included ahead of the fragment. girt_core is a cell
+# of its own, drawn, so it comes with the netlist that the sign-off tool supplies.
+LEVELS = (STANDARD_CELLS, ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir")
 
 # A good reply is a few dozen lines. We stop reading at this count, so a
 # simulator that keeps printing fails the search instead of stalling it.
@@ -52,6 +53,10 @@ class ThresholdError(TesterError):
 
 
 class SimulationError(TesterError):
+    pass
+
+
+class UndecidedError(SimulationError):
     pass
 
 
@@ -172,15 +177,25 @@ def trim(comparator: Comparator) -> TrimResult:
 
 # Decision from output levels
 
+HIGH_LEVEL = 0.8
+LOW_LEVEL = 0.2
+
+# The fragment copies x - y to this node scaled down a millionfold, so that the extra node
+# never holds up Newton's convergence test and the run stays the same as without it.
+SPLIT_NODE = "girt_split"
+SPLIT_SCALE = 1e-6
+SPLIT_MARGIN = 0.25
+
+
 def decision_from_levels(outp: float, outn: float, vdd: float) -> bool:
-    high, low = 0.8 * vdd, 0.2 * vdd
+    high, low = HIGH_LEVEL * vdd, LOW_LEVEL * vdd
     if math.isfinite(outp) and math.isfinite(outn):
         if outp > high and outn < low:
             return True
         if outn > high and outp < low:
             return False
-    raise SimulationError(f"no valid decision: v(outp) = {outp:.4g} V and v(outn) = {outn:.4g} V, "
-                          f"where one must exceed {high:.3g} V and the other stay below {low:.3g} V")
+    raise UndecidedError(f"no valid decision: v(outp) = {outp:.4g} V and v(outn) = {outn:.4g} V, "
+                         f"where one must exceed {high:.3g} V and the other stay below {low:.3g} V")
 
 
 # ngspice driver
@@ -224,11 +239,12 @@ class NgspiceComparator:
 
     def __init__(self, header: Path, netlist: Path, fragment: Path = FRAGMENT, folder: Path | None = None,
                  vdd: float = DEFAULT_VDD, name: str = "tester", tran: str = TRAN, includes: tuple[Path, ...] = (),
-                 require_spiceinit: bool = True, program: str = "ngspice"):
+                 require_spiceinit: bool = True, program: str = "ngspice", early_stop: bool = True):
         self.header, self.netlist, self.fragment = Path(header), Path(netlist), Path(fragment)
         self.includes = tuple(Path(path) for path in includes)
-        self.folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="girt_tester_"))
+        self.folder = (Path(folder) if folder else Path(tempfile.mkdtemp(prefix="girt_tester_"))).resolve()
         self.vdd, self.name, self.tran = vdd, name, tran
+        self.early_stop = early_stop and splits_decision(self.fragment)
         self.require_spiceinit, self.program = require_spiceinit, program
         self.process: subprocess.Popen | None = None
         self.transcript = None
@@ -278,7 +294,24 @@ class NgspiceComparator:
         if not any(line.startswith("Circuit:") for line in reply):
             self.abandon()
             raise SimulationError(f"ngspice loaded no circuit from {deck}; see {self.transcript.name}")
-        self.ask(["option noinit", "save outp outn"], "saving outp and outn")
+        saved = ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
+        self.ask(["option noinit", f"save {' '.join(saved)}", *self.stop_commands()], "saving the outputs")
+
+    def stop_commands(self) -> list[str]:
+        """Breakpoints that pause the transient once the decision is final; the next tran starts afresh.
+
+        The outputs alone are not enough. The operating point can leave the SR latch set either way,
+        and within tens of nanovolts of the threshold the output buffer decides before the latch
+        and is overturned later. So a breakpoint also needs clk low and the latch split by a quarter
+        of the supply in the direction of the outputs.
+        """
+        if not self.early_stop:
+            return []
+        high, low = HIGH_LEVEL * self.vdd, LOW_LEVEL * self.vdd
+        split = SPLIT_MARGIN * self.vdd * SPLIT_SCALE
+        strobed = f"when v(clk) lt {low:.12g}"
+        return [f"stop {strobed} when v(outp) gt {high:.12g} when v(outn) lt {low:.12g} when v({SPLIT_NODE}) gt {split:.12g}",
+                f"stop {strobed} when v(outn) gt {high:.12g} when v(outp) lt {low:.12g} when v({SPLIT_NODE}) lt {-split:.12g}"]
 
     def ask(self, commands: list[str], task: str) -> list[str]:
         """Send commands and return ngspice's reply, failing on any error text in it."""
@@ -353,8 +386,8 @@ class NgspiceComparator:
             raise SimulationError(f"no reading of v(outp) and v(outn) at code {code}, vin {vin * 1e3:.4f} mV: {self._tail(reply)}") from None
         try:
             return decision_from_levels(outp, outn, self.vdd)
-        except SimulationError as error:
-            raise SimulationError(f"at code {code}, vin {vin * 1e3:.4f} mV, {error}") from None
+        except UndecidedError as error:
+            raise UndecidedError(f"at code {code}, vin {vin * 1e3:.4f} mV, {error}") from None
 
     def close(self) -> None:
         """Quit ngspice and wait for it. Any output after quit ends up in the transcript."""
@@ -437,6 +470,15 @@ class Setup:
     def comparator(self, name: str, header: Path | None = None) -> NgspiceComparator:
         return NgspiceComparator(header or self.header, self.netlist, self.fragment, self.folder, self.vdd, name, self.tran,
                                  self.includes)
+
+
+def splits_decision(fragment: Path) -> bool:
+    """True when the fragment copies the latch split to SPLIT_NODE, which early stopping needs."""
+    try:
+        text = fragment.read_text()
+    except OSError:
+        return False
+    return re.search(rf"(?im)^\s*e\w*\s+{SPLIT_NODE}\s+0\s", text) is not None
 
 
 def levels_missing_from(fragment: Path) -> tuple[Path, ...]:

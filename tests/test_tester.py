@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from girt import tester
+from girt import decide_check, tester
 from girt.tester import (CountingComparator, NgspiceComparator, OutOfSpanError, SimulationError, ThresholdError,
                          decision_from_levels, find_code, header_at_temperature, threshold, trim)
 
@@ -192,7 +192,7 @@ def test_decision_levels():
     assert decision_from_levels(1.2, 0.0, 1.2) is True
     assert decision_from_levels(0.01, 1.19, 1.2) is False
     for outp, outn in [(0.6, 0.6), (1.2, 1.2), (0.0, 0.0), (0.9, 0.0), (float("nan"), 0.0), (1.2, float("inf"))]:
-        with pytest.raises(SimulationError, match="no valid decision"):
+        with pytest.raises(tester.UndecidedError, match="no valid decision"):
             decision_from_levels(outp, outn, 1.2)
 
 
@@ -244,7 +244,7 @@ def test_ngspice_decisions_follow_inputs(tmp_path):
 
 def test_ngspice_garbled_output_raises(tmp_path):
     folder = toy_folder(tmp_path, garble=1)
-    with pytest.raises(SimulationError, match="no valid decision"):
+    with pytest.raises(tester.UndecidedError, match="at code 0, vin 0.0000 mV, no valid decision"):
         with toy(folder) as comparator:
             trim(comparator)
 
@@ -312,10 +312,17 @@ def test_missing_input_file_raises(tmp_path):
         toy(folder).start()
 
 
+def test_relative_run_folder(tmp_path, monkeypatch):
+    toy_folder(tmp_path / "run")
+    monkeypatch.chdir(tmp_path)
+    with NgspiceComparator(Path("run/header.spice"), Path("run/cells.spice"), TOY, Path("run")) as comparator:
+        assert comparator.decide(0, 0.0) is True
+
+
 def test_levels_are_included_once(tmp_path):
     fragment = tmp_path / "decide.cir"
-    fragment.write_text("* decide\n.include netlist/girt.sp\n.include 'benches/harness.cir'\nvclk clk 0 1.2\n")
-    assert [path.name for path in tester.levels_missing_from(fragment)] == ["sg13g2_stdcell.spice", "girt_core.sp"]
+    fragment.write_text("* decide\n.include 'benches/harness.cir'\nvclk clk 0 1.2\n")
+    assert [path.name for path in tester.levels_missing_from(fragment)] == ["sg13g2_stdcell.spice", "girt.sp"]
     fragment.write_text("* decide\nvclk clk 0 1.2\n")
     assert tester.levels_missing_from(fragment) == tester.LEVELS
 
@@ -341,6 +348,189 @@ def test_spiceinit_from_user_folder(tmp_path, monkeypatch):
     assert tester.ngspice_environment(run)["SPICE_USERINIT_DIR"] == str(user)
     (run / ".spiceinit").write_text("set num_threads=1\n")
     assert tester.ngspice_environment(run)["SPICE_USERINIT_DIR"] == str(run)
+
+
+# Early stop
+
+LATE_TOY = """* late toy: the outputs first show the other side, the latch splits at {split} and the outputs follow at {flip}
+vclk clk 0 pulse(1.2 0 0.1n 20p 20p 5n 10n)
+vinp inp 0 dc 0.6
+vinn inn 0 dc 0.6
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc 0
+vtrim4 trim4 0 dc 0
+vtrim5 trim5 0 dc 0
+vtrim6 trim6 0 dc 0
+bside side 0 v = v(inp) - v(inn) > 0 ? 1 : -1
+bsplit split 0 v = time > {split} ? 0.5*v(side) : 1m*v(side)
+egirt_split girt_split 0 split 0 1e-6
+boutp outp 0 v = time > {flip} ? 0.6 + 0.6*v(side) : 0.6 - 0.6*v(side)
+boutn outn 0 v = time > {flip} ? 0.6 - 0.6*v(side) : 0.6 + 0.6*v(side)
+"""
+
+
+def late_toy(folder, split="0.8n", flip="1n"):
+    fragment = folder / "late_toy.cir"
+    fragment.write_text(LATE_TOY.format(split=split, flip=flip))
+    return NgspiceComparator(folder / "header.spice", folder / "cells.spice", fragment, folder)
+
+
+def test_stop_commands(tmp_path):
+    def comparator(fragment, **settings):
+        return NgspiceComparator(tmp_path / "header.spice", tmp_path / "cells.spice", fragment, tmp_path, **settings)
+
+    high, low = comparator(tester.FRAGMENT, vdd=1.2).stop_commands()
+    assert high == "stop when v(clk) lt 0.24 when v(outp) gt 0.96 when v(outn) lt 0.24 when v(girt_split) gt 3e-07"
+    assert low == "stop when v(clk) lt 0.24 when v(outn) gt 0.96 when v(outp) lt 0.24 when v(girt_split) lt -3e-07"
+    assert "gt 0.864 " in comparator(tester.FRAGMENT, vdd=1.08).stop_commands()[0]
+    assert comparator(TOY).stop_commands() == []
+    assert comparator(tester.FRAGMENT, early_stop=False).stop_commands() == []
+
+
+def test_fragment_split_is_found(tmp_path):
+    fragment = tmp_path / "decide.cir"
+    fragment.write_text("* decide\negirt_split girt_split 0 xdut.x xdut.y 1e-6\n")
+    assert tester.splits_decision(fragment)
+    fragment.write_text("* decide\n* egirt_split girt_split 0 xdut.x xdut.y 1e-6\negirt_other other 0 a b 1\n")
+    assert not tester.splits_decision(fragment)
+    assert not tester.splits_decision(tmp_path / "missing.cir")
+    assert tester.splits_decision(tester.FRAGMENT)
+
+
+@pytest.mark.parametrize("vin, decision", [(1e-3, True), (-1e-3, False)])
+def test_early_stop_waits_for_the_latch(tmp_path, vin, decision):
+    # The outputs show the wrong side from the operating point on, as a latched SR would, until 1 ns.
+    folder = toy_folder(tmp_path)
+    with late_toy(folder) as comparator:
+        assert comparator.decide(64, vin) is decision
+        assert comparator.decide(64, -vin) is not decision
+    transcript = (folder / "tester.log").read_text()
+    assert transcript.count("condition met") == 2
+    assert "v(girt_split)" in transcript
+
+
+def test_early_stop_waits_for_the_strobe(tmp_path):
+    # Split and outputs agree from the operating point on, which must not end the run before clk falls.
+    folder = toy_folder(tmp_path)
+    with late_toy(folder, split="-1", flip="-1") as comparator:
+        assert comparator.decide(64, -1e-3) is False
+    assert "condition met" in (folder / "tester.log").read_text()
+
+
+def test_early_stop_ignores_outputs_ahead_of_the_latch(tmp_path):
+    # The latch splits only after the run, so the outputs' early answer must not stop it.
+    folder = toy_folder(tmp_path)
+    with late_toy(folder, split="3n", flip="1n") as comparator:
+        assert comparator.decide(64, 1e-3) is True
+    assert "condition met" not in (folder / "tester.log").read_text()
+
+
+def test_early_stop_never_overrides_the_outputs(tmp_path):
+    # Outputs that never follow the split are read at the end, as without the early stop.
+    folder = toy_folder(tmp_path)
+    with late_toy(folder, flip="3n") as comparator:
+        assert comparator.decide(64, 1e-3) is False
+    assert "condition met" not in (folder / "tester.log").read_text()
+
+
+# Deck comparison
+
+def toy_decks(folder, shift=""):
+    candidate = folder / "candidate.cir"
+    candidate.write_text(TOY.read_text().replace("offset={toy_offset}", f"offset={{toy_offset{shift}}}"))
+    return (decide_check.Deck("reference", TOY, tester.TRAN, False),
+            decide_check.Deck("candidate", candidate, tester.TRAN, True))
+
+
+@pytest.mark.parametrize("shift, alike", [("", True), (" + 3e-6", False), (" - 3e-6", False)])
+def test_comparison_finds_a_shifted_threshold(tmp_path, shift, alike):
+    folder = toy_folder(tmp_path, offset=7.3e-3)
+    reference, candidate = toy_decks(folder, shift)
+    circuit = decide_check.Circuit(folder / "cells.spice", ())
+    outcome = decide_check.compare(reference, candidate, circuit, folder / "header.spice", folder, 1.2)
+
+    assert not outcome.errors
+    assert outcome.decisions > 40
+    assert (not outcome.differences) is alike
+    if not alike:
+        assert any(problem.startswith(("fine", "probe")) for problem in outcome.differences)
+    assert outcome.summary.startswith("trim code 45 at -0.")
+    assert (folder / "decisions.csv").read_text().count("\n") == outcome.decisions + 1
+
+
+def test_comparison_compares_undecided_inputs(tmp_path):
+    # The toy leaves inputs within 0.2 uV of its threshold undecided, which only the fine search reaches.
+    folder = toy_folder(tmp_path, offset=7.33e-3)
+    fragment = folder / "undecided.cir"
+    fragment.write_text(TOY.read_text().replace("{garble} > 0.5", "abs(v(inp) - v(inn) - v(threshold)) < 0.2u"))
+    deck = decide_check.Deck("reference", fragment, tester.TRAN, False)
+    outcome = decide_check.compare(deck, decide_check.Deck("candidate", fragment, tester.TRAN, True),
+                                   decide_check.Circuit(folder / "cells.spice", ()), folder / "header.spice", folder, 1.2)
+
+    assert not outcome.errors and not outcome.differences
+    assert "fine undecided at" in outcome.summary
+    table = (folder / "decisions.csv").read_text()
+    assert table.count("undecided,undecided") == 1 and table.count("probe,") == 8
+
+
+def test_comparison_reports_a_failing_deck(tmp_path):
+    folder = toy_folder(tmp_path, garble=1)
+    reference, candidate = toy_decks(folder)
+    outcome = decide_check.compare(reference, candidate, decide_check.Circuit(folder / "cells.spice", ()),
+                                   folder / "header.spice", folder, 1.2)
+    assert len(outcome.errors) == 2 and "no valid decision" in outcome.errors[0]
+
+
+def test_comparison_reads_the_trim_cells(tmp_path, monkeypatch):
+    config = tmp_path / "girt.toml"
+    config.write_text('[[cell]]\nname = "a"\nschematic = "a.sp"\n\n[[cell]]\nname = "b"\nlayout = "b.gds"\n'
+                      'schematic = ["b.sp", "b_part.sp"]\n\n[[bench]]\nname = "trim"\ncell = ["b", "a"]\n')
+    monkeypatch.setattr(decide_check, "CONFIG", config)
+    assert [path.name for path in decide_check.trim_cells()] == ["b.sp", "b_part.sp", "a.sp"]
+    config.write_text(config.read_text().replace('cell = ["b", "a"]', 'cell = ["b", "c"]'))
+    with pytest.raises(decide_check.CheckError, match="no schematic for c"):
+        decide_check.trim_cells()
+
+
+def test_comparison_snapshot(tmp_path):
+    deck = decide_check.Deck("candidate", tester.FRAGMENT, tester.TRAN, True)
+    circuit, reference, candidate, digest = decide_check.snapshot(tmp_path / "schematic", deck)
+    assert circuit.netlist.read_text() == "".join(path.read_text() for path in decide_check.trim_cells())
+    assert [path.name for path in circuit.includes] == [path.name for path in tester.LEVELS]
+    assert all(tmp_path in path.parents for path in circuit.includes if path.name != tester.STANDARD_CELLS.name)
+    assert reference.fragment.read_text() == decide_check.REFERENCE_FRAGMENT and not reference.early_stop
+    assert candidate.fragment.read_text() == tester.FRAGMENT.read_text() and candidate.early_stop
+
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* extracted core\n")
+    circuit, _, _, other = decide_check.snapshot(tmp_path / "extracted", deck, extracted)
+    assert circuit.netlist.read_text() == "* extracted core\n" and other != digest
+
+
+def test_comparison_header():
+    corner = decide_check.corners()["ss_hot"]
+    lines = decide_check.header_text(corner, 7).splitlines()
+    assert lines[0] == "* ss_hot sample 7"
+    assert lines[1].endswith("cornerMOSlv.lib mos_ss_mismatch") and lines[3].endswith("res_wcs_mismatch")
+    assert lines[-3:] == [".option seed=7", ".temp 85", ".param vdd=1.08"]
+    assert "res_typ_mismatch" in decide_check.header_text(decide_check.corners()["tt"], 1)
+
+
+@pytest.mark.parametrize("arguments, message", [(["--corners", "nokit_hot"], "no corner nokit_hot"),
+                                                (["--fragment", "missing.cir"], "missing.cir is missing"),
+                                                (["--netlist", "missing.spice"], "missing.spice is missing")])
+def test_comparison_refuses_bad_settings(tmp_path, capsys, arguments, message):
+    assert decide_check.main(arguments + ["--out", str(tmp_path / "check")]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_comparison_keeps_foreign_folders(tmp_path, capsys):
+    (tmp_path / "keep.txt").write_text("not the check's\n")
+    assert decide_check.main(["--out", str(tmp_path)]) == 1
+    assert "not made by this check" in capsys.readouterr().err
+    assert (tmp_path / "keep.txt").is_file()
 
 
 # Command line
