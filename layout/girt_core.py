@@ -28,8 +28,8 @@ xlat.XMfs1   pmos   30    0.5   6   fp     vbp    vdd
 xlat.XMfs2   pmos   30    0.5   6   fn     vbp    vdd
 xlat.XMf1    pmos   12    0.25  2   vss    pp     fp
 xlat.XMf2    pmos   12    0.25  2   vss    pn     fn
-xlat.XMi1    nmos   32    0.13  8   y      fp     ltail
-xlat.XMi2    nmos   32    0.13  8   x      fn     ltail
+xlat.XMi1    nmos   20    0.13  4   y      fp     ltail
+xlat.XMi2    nmos   20    0.13  4   x      fn     ltail
 xlat.XMt     nmos   184   1     46  ltail  vbn    vss
 xlat.XMn1    nmos   4     0.13  1   x      y      ltail
 xlat.XMn2    nmos   4     0.13  1   y      x      ltail

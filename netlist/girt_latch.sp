@@ -8,8 +8,8 @@ XMf1 vss inp fp vdd sg13_lv_pmos w=12u l=0.25u ng=2        ; lifts pp by one VSG
 XMf2 vss inn fn vdd sg13_lv_pmos w=12u l=0.25u ng=2
 
 * input pair, from the shared tail
-XMi1 outn fp tail vss sg13_lv_nmos w=32u l=0.13u ng=8      ; wide for gm, since the latch noise is referred through it
-XMi2 outp fn tail vss sg13_lv_nmos w=32u l=0.13u ng=8
+XMi1 outn fp tail vss sg13_lv_nmos w=20u l=0.13u ng=4      ; gm near 2.4 mS at 230 uA, no wider because its drains load x and y
+XMi2 outp fn tail vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * tail, 23 bias units
 XMt tail vbn vss vss sg13_lv_nmos w=184u l=1u ng=46       ; 460 uA copy of the 20 uA unit
