@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - No configuration holds delay, noise and model agreement to the extracted layout, so a schematic delay of 0.95 ns passes while the extracted one is 1.08 ns.
      - medium
      - A second configuration of kind analog for girt_core with the delay, noise and model_delay rows on the extracted netlist, and the estimated wire loads kept in every schematic run.
-     - Open: the layout is not drawn yet, so the configuration stands on the pending list. Every schematic run keeps its wire loads.
+     - signoff/girt_core.toml (kind analog) holds the delay row on the drawn core with zero DRC errors and an LVS match, and signoff/girt.toml simulates every bench on the extracted core. The input_finger_swap fault is caught by LVS.
    * - 14
      - The noise estimate used the track phase alone and divided a strong switch's sampled noise by a track gain of 0.57, so it read 0.80 mV at ss_hot, while the input pair keeps driving the latch through regeneration with a gain near 2.
      - high

@@ -1,12 +1,9 @@
-# girt_core layout: the preamplifier, latch and output buffer of netlist/girt_core.sp, drawn from IHP's
-# sg13g2 PCells (library SG13_dev) and wired by hand. Run from the project's root:
+# girt_core layout, drawn from IHP's sg13g2 PCells and wired by hand; writes build/layout/girt_core.gds
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/girt_core.py [-rd png=FILE]
-# It writes build/layout/girt_core.gds, and with png=FILE also a picture of the layout.
 #
-# Every device lies with its gates vertical. Inside a device, Metal2 straps join its source and drain
-# columns and a Metal1 bar joins its gate heads. From each strap or bar a Metal3 stub runs straight to the
-# next channel (or supply rail) above or below its row; Metal4 runs along the channels and Metal5 joins
-# channels. The whole core is a mirror image about x = 0, where the latch's reset switch sits.
+# Gates run vertically. Metal2 straps join a device's source and drain columns and a Metal1 bar its gates,
+# Metal3 stubs run straight to the channel above or below, Metal4 runs along the channels and Metal5 joins
+# them. The core is a mirror image about x = 0, where the reset switch sits.
 import functools
 import os
 import sys

@@ -17,37 +17,53 @@ While clk is high the latch's reset switch holds x and y together and x - y foll
 
 ## Results
 
-This is the first cut of the whole comparator on schematic transistors with estimated wire loads. Every figure below comes from the schematic, made by `signoff run signoff/girt.toml` (through `make test`) in a clean clone. Nothing has been drawn or extracted yet, so no row is signed off, and everything not met stands in [signoff/pending](signoff/pending) with its reason.
+The core (preamplifier, latch with its reset switch, output buffer) is drawn, and every bench of `signoff/girt.toml` simulates the Magic-extracted core beside the schematic trim DAC and bias. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`). Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | func, correct strobes of 8 | 8 | 8 | 8 | 8 | 8 | 8 |
-| delay at 2 mV, ns | ≤ 1.0 | 0.45 | 0.73 | 0.83 | 0.28 | 0.35 |
-| noise, mV rms, estimate from .noise | ≤ 0.35 | **0.44** | **0.52** | **0.80** | 0.31 | **0.42** |
-| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.63 | | | | |
-| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.20 | 0.20 | 0.23 | 0.18 | 0.23 |
-| largest trim step, mV | ≤ 0.5 | 0.40 | 0.35 | 0.47 | 0.37 | 0.47 |
-| trim span from mid code down, mV | ≥ 18 | 24.7 | 21.2 | 28.9 | 22.9 | 29.4 |
-| trim span from mid code up, mV | ≥ 18 | 24.3 | 20.8 | 28.5 | 22.6 | 28.9 |
+| delay at 2 mV, ns | ≤ 1.0 | 0.48 | 0.77 | 0.88 | 0.41 | 0.46 |
+| noise, mV rms, two-phase estimate from .noise | ≤ 0.35 | **0.38** | 0.35 | **0.51** | 0.32 | **0.41** |
+| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.83 | | | | |
+| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.18 | 0.16 | 0.21 | 0.16 | 0.23 |
+| largest trim step, mV | ≤ 0.5 | 0.38 | 0.35 | 0.47 | 0.34 | 0.43 |
+| trim span from mid code down, mV | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
+| trim span from mid code up, mV | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at threshold + 4 mV | 64 | 64 | 64 | 64 | 64 | 64 |
 | test-mode count at threshold - 4 mV | 0 | 0 | 0 | 0 | 0 | 0 |
-| power at mid code, mW | ≤ 1.6 | 1.58 | | | | |
-| reset conductance, clk high, uS | > 0 | 2191 | 3251 | 3048 | 1602 | 1462 |
-| reset conductance, clk low, uS | < 0 | -1040 | -992 | -837 | -1273 | -1065 |
-| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.70 | **1.13** | 0.52 | 0.77 |
+| power at mid code, mW | ≤ 1.6 | 1.52 | | | | |
+| reset conductance, clk high, uS | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
+| reset conductance, clk low, uS | < 0 | -1038 | -1049 | -878 | -1209 | -1015 |
+| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.48 | 0.71 | 0.74 | 0.90 |
+| *the project's own rows* | | | | | | |
+| preamplifier gain | 3.5 to 4.5 | **2.42** | **2.42** | **1.87** | **2.54** | **2.30** |
+| func with a 0.7 ns reset | 8 | **7** | **6** | **3** | 8 | **7** |
+| reset switch ratio g_sw/(g_m/2) | ≥ 1.5 | 7.4 | 10.2 | 7.8 | 6.7 | 5.1 |
+| reset switch overdrive at balance, mV | ≥ 150 | 232 | 246 | 274 | 199 | 215 |
+| bias lines against 20 uA, worst, % | ±2 | -0.11 | -0.84 | -0.55 | 0.27 | 0.48 |
 
-Figures in bold miss their limit. The delay and noise rows bind on extracted transistors, which are not available until the core is drawn. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure. The project's own headroom rows (an operating-point margin for every stack) are met at all five corners except the reset switch's gate overdrive, which is 60 to 94 mV against 150 mV. The trim bench reports 0.65 to 1.11 s of CPU for one decision, and the whole `signoff run` takes about 18 minutes on eight cores.
+Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the locked delay row on the drawn core at the five corners (the same figures as above). The other headroom margins are met at every corner, the narrow-switch fault is caught by reset_hold on the extracted core, and the input-finger fault by LVS. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure.
+
+The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound follows it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md).
+
+The clean-clone run of `.ci/run` took 32 minutes 41 seconds of wall time on eight cores and 247 minutes of CPU (`/usr/bin/time -v bash .ci/run` with an empty HOME), against a budget of 100 core-minutes. The tester rows dominate it: their 200 trims, 80 drift searches, 40 offset searches and 5 test-mode runs make about 8,000 decisions, and a decision on the extracted core costs 1.3 s of CPU under full load, against 0.35 s on the schematic (`make decide-check`).
+
+## Layout
+
+![girt_core](doc/girt_core_layout.png)
+
+`layout/girt_core.py` draws girt_core from the kit's sg13g2 PCells, 43.8 µm by 97.5 µm. The whole core is a mirror image about the reset switch, so x and y see the same devices and wires (26.1 and 26.0 fF of extracted wiring). From bottom to top it holds the latch tail, the preamplifier tail, the input pair, the loads and followers, the latch and the output buffer. The input pair is common centroid (ABBA in two-finger units) with a dummy at each end. Every device size sits in one table at the top of the script, and every port, x and y included, is labelled on metal.
 
 ## Getting started
 
-`signoff` is a tool this project needs. It supplies the kit's models, corners and mismatch seeds to every bench, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff` is a tool this project needs. It supplies the kit's models, corners and mismatch seeds to every bench, extracts the drawn core, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make typ     # the whole comparator at tt with a 2 mV input: delay and decision
-make test    # the unit tests and signoff run on every configuration in signoff/
+make test    # the unit tests, then signoff run on signoff/girt.toml and signoff/girt_core.toml
 ```
 
-`make test` is the test command, and CI runs it through `.ci/run`. It needs ngspice, Verilator, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff` on the path, and pytest, which `.ci/run` installs. `make corners`, `make trim CORNER=ss_cold` and `make devices` run the longer sweeps. `make pex` and `make model` stop with "not built yet".
+`make test` is the test command, and CI runs it through `.ci/run`. It needs ngspice, Verilator, Icarus Verilog, KLayout, Magic, Netgen, the IHP SG13G2 kit under $PDK_ROOT and `signoff` on the path, and pytest, which `.ci/run` installs. `make layout` draws the core, `make pex` runs the kit's DRC, the extraction, LVS and the delay bench on it, and `make layout-png` redraws the picture below. `make corners`, `make trim CORNER=ss_cold`, `make crossings` (doc/crossings.md), `make decide-check` and `make devices` run the longer sweeps outside CI. `make model` stops with "not built yet".
 
 ## Ports
 
@@ -68,15 +84,17 @@ The input must not move during regeneration because the latch's input pair keeps
 
 With test high, girt_test repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge (a full period after that decision's strobe), then shifts the count (0 to 64) out on tout during the next seven strobes with tvalid high. The testmode bench runs it inside ngspice through d_cosim with Verilator, after the tester procedure has found the trim code.
 
-The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input, widening its range until the two ends decide differently, and keeps the code with the smaller residual.
+The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input, widening its range until the two ends decide differently, and keeps the code with the smaller residual. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | netlist/ | one block a file, as SPICE subcircuits, with girt_core.sp and girt.sp as the levels above |
+| layout/ | the script that draws girt_core |
 | benches/ | ngspice decks, the shared harness and the tester's one-strobe fragment |
 | rtl/ | girt_test in SystemVerilog and its d_cosim wrapper |
-| girt/ | the tester procedure and the test-mode bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and notes on each design failure met |
+| girt/ | the tester procedure, the test-mode bench, the crossings run and the decision-deck check |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, stand-in blocks in cases/ and the planted faults in faults/ |
+| doc/ | the design review table, the crossings record and notes on each design failure met |
