@@ -1,16 +1,7 @@
 * girt headroom: the operating-point margins of every stack, clk high, mid code, zero input
 .include netlist/girt_core.sp
 
-* girt_core with the trim DAC and bias at the top level, so that its inner nets are one level down
-vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
-vinp inp 0 0.6
-vinn inn 0 0.6
-vclk clk 0 {vdd}
-vtrim6 trim6 0 {vdd}
-xbias ibias vbn vbp vdd 0 girt_bias
-xcore inp inn pp pn x y clk outp outn vbn vbp vdd 0 girt_core
-xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
+.include benches/core_chain.cir
 
 * replicas of the NMOS cross pair and the reset switch, for their thresholds at the operating point
 vcross_drain cross_drain 0 0.6

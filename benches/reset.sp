@@ -1,20 +1,7 @@
 * girt reset: differential conductance at the latch outputs with clk high and low
 .include netlist/girt_core.sp
 
-* girt_core with the trim DAC and bias, its x and y ports opened for the probe source
-vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
-vinp inp 0 0.6
-vinn inn 0 0.6
-vclk clk 0 {vdd}
-vtrim6 trim6 0 {vdd}
-xbias ibias vbn vbp vdd 0 girt_bias
-xcore inp inn pp pn x y clk outp outn vbn vbp vdd 0 girt_core
-xtrim pp pn 0 0 0 0 0 0 trim6 vbn vdd 0 girt_trimdac
-
-* wires to the trim DAC, as in girt.sp
-cpp pp 0 10f
-cpn pn 0 10f
+.include benches/core_chain.cir
 
 * holds x and y equal and leaves their common mode free
 vxy x y 0
