@@ -75,9 +75,11 @@ let step_max_mv = 1e3 * vecmax(steps)
 let step_min_mv = 1e3 * vecmin(steps)
 let span_low_mv = 1e3 * (threshold[64] - threshold[0])
 let span_high_mv = 1e3 * (threshold[127] - threshold[64])
+let threshold_mid_mv = 1e3 * threshold[64]
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "span_low_mv = $&span_low_mv"
 echo "span_high_mv = $&span_high_mv"
+echo "threshold_mid_mv = $&threshold_mid_mv"
 .endc
 .end

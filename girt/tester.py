@@ -3,15 +3,18 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
+import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Protocol
+
+from girt import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,20 +27,16 @@ INPUT_LIMIT = 150e-3
 START_HALF_WIDTH = 0.5e-3
 RESOLUTION = 20e-6
 
-DEFAULT_VDD = 1.2
+DEFAULT_VDD = spice.DEFAULT_VDD
 DRIFT_REFERENCE_TEMP = 27
 
 TRAN = "tran 10p 2.45n"
 FRAGMENT = ROOT / "benches" / "decide.cir"
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STANDARD_CELLS = spice.STANDARD_CELLS
 
 # The level above the cells and the bench harness, included ahead of the fragment. girt_core is a cell
 # of its own, drawn, so it comes with the netlist that the sign-off tool supplies.
 LEVELS = (STANDARD_CELLS, ROOT / "netlist" / "girt.sp", ROOT / "benches" / "harness.cir")
-
-# A good reply is a few dozen lines. We stop reading at this count, so a
-# simulator that keeps printing fails the search instead of stalling it.
-REPLY_LINE_LIMIT = 200_000
 
 
 class TesterError(Exception):
@@ -52,7 +51,7 @@ class ThresholdError(TesterError):
     pass
 
 
-class SimulationError(TesterError):
+class SimulationError(TesterError, spice.SimulationError):
     pass
 
 
@@ -124,19 +123,52 @@ def find_code(comparator: Comparator) -> Bracket:
 # Threshold of one code
 
 def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width: float = START_HALF_WIDTH,
-              resolution: float = RESOLUTION, limit: float = INPUT_LIMIT) -> float:
-    """Input-referred threshold of one code (volts), by bisection on vin."""
+              resolution: float = RESOLUTION, limit: float = INPUT_LIMIT, at_start: bool | None = None) -> float:
+    """Input-referred threshold of one code (volts), by bisection on vin.
+
+    With at_start, the decision already made at start, only the side it points to is searched:
+    a comparator that decides high at start has its threshold below it.
+    """
     if not (half_width > 0 and resolution > 0 and abs(start) < limit):
         raise TesterError(f"bad threshold search: start {start}, half width {half_width}, resolution {resolution}, limit {limit}")
 
-    # Bracket the crossing
+    if at_start is None:
+        low, high, at_low, at_high = _bracket_both_sides(comparator, code, start, half_width, limit)
+    else:
+        low, high, at_low, at_high = _bracket_one_side(comparator, code, start, at_start, half_width, limit)
+
+    if at_low and not at_high:
+        raise _inverted(code, low, high)
+
+    # Bisect
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if _decide(comparator, code, middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def _inverted(code: int, low: float, high: float) -> ThresholdError:
+    return ThresholdError(f"code {code} decides high at {low * 1e3:.4f} mV and low at {high * 1e3:.4f} mV, "
+                          "so the comparator is inverted (a higher input must decide high)")
+
+
+def _no_threshold(code: int, decision: bool, limit: float) -> ThresholdError:
+    side = "high" if decision else "low"
+    return ThresholdError(f"code {code} decides {side} everywhere from {-limit * 1e3:g} to {limit * 1e3:g} mV, "
+                          "so it has no threshold in the input range")
+
+
+def _bracket_both_sides(comparator: Comparator, code: int, start: float, half_width: float,
+                        limit: float) -> tuple[float, float, bool, bool]:
+    """Decide at both ends of a range about start, and widen it until they differ."""
     low, high = max(start - half_width, -limit), min(start + half_width, limit)
     at_low, at_high = _decide(comparator, code, low), _decide(comparator, code, high)
     while at_low == at_high:
         if low <= -limit and high >= limit:
-            side = "high" if at_low else "low"
-            raise ThresholdError(f"code {code} decides {side} everywhere from {-limit * 1e3:g} to {limit * 1e3:g} mV, "
-                                 "so it has no threshold in the input range")
+            raise _no_threshold(code, at_low, limit)
         half_width *= 2
         wider_low, wider_high = max(start - half_width, -limit), min(start + half_width, limit)
         at_wider_low, at_wider_high = _decide(comparator, code, wider_low), _decide(comparator, code, wider_high)
@@ -149,19 +181,36 @@ def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width:
             low, high, at_low, at_high = high, wider_high, at_high, at_wider_high
         else:
             low, high, at_low, at_high = wider_low, wider_high, at_wider_low, at_wider_high
+    return low, high, at_low, at_high
 
-    if at_low and not at_high:
-        raise ThresholdError(f"code {code} decides high at {low * 1e3:.4f} mV and low at {high * 1e3:.4f} mV, "
-                             "so the comparator is inverted (a higher input must decide high)")
 
-    # Bisect
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if _decide(comparator, code, middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+def _bracket_one_side(comparator: Comparator, code: int, start: float, at_start: bool, half_width: float,
+                      limit: float) -> tuple[float, float, bool, bool]:
+    """Step away from start on the side its decision points to, doubling the step, until the decision changes."""
+    direction = -1.0 if at_start else 1.0
+    near, at_near, width = start, at_start, half_width
+    while True:
+        far = min(max(start + direction * width, -limit), limit)
+        at_far = _decide(comparator, code, far)
+        if at_far != at_near:
+            break
+        if abs(far) >= limit:
+            # Nothing changed on that side; a change on the other side means an inverted comparator.
+            other = min(max(start - direction * half_width, -limit), limit)
+            at_other = _decide(comparator, code, other)
+            if at_other != at_start:
+                low, high = sorted((start, other))
+                raise _inverted(code, low, high)
+            raise _no_threshold(code, at_start, limit)
+        near, at_near, width = far, at_far, width * 2
+    if far < near:
+        return far, near, at_far, at_near
+    return near, far, at_near, at_far
+
+
+def threshold_from_zero(comparator: Comparator, code: int) -> float:
+    """The threshold of a code searched from one decision at zero input, on the side that decision points to."""
+    return threshold(comparator, code, at_start=_decide(comparator, code, 0.0))
 
 
 # Whole trim
@@ -169,7 +218,9 @@ def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width:
 def trim(comparator: Comparator) -> TrimResult:
     counter = CountingComparator(comparator)
     bracket = find_code(counter)
-    residuals = {code: threshold(counter, code) for code in (bracket.high_code, bracket.low_code)}
+    # The search has decided both codes at zero input already, so each threshold is looked for on one side.
+    residuals = {code: threshold(counter, code, at_start=decision)
+                 for code, decision in ((bracket.high_code, True), (bracket.low_code, False))}
     best, other = sorted(residuals, key=lambda code: abs(residuals[code]))
     return TrimResult(code=best, residual=residuals[best], other_code=other, other_residual=residuals[other],
                       decisions=counter.decisions)
@@ -200,38 +251,11 @@ def decision_from_levels(outp: float, outn: float, vdd: float) -> bool:
 
 # ngspice driver
 
-_PROMPT = re.compile(r"^ngspice \d+ -> ")
-ERROR_PATTERN = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|no such command|not a valid .* line|undefined parameter|unable to open|cannot open|command '\w+' failed"
-    r"|no such file or directory|run spice anyway|no circuits? loaded|circuits loaded|unknown subckt"
-    r"|too (few|many) parameters for subcircuit", re.I)
 _LEVEL = re.compile(r"\s*(girt_outp|girt_outn)\s*=\s*(\S+)\s*")
 
 
-def _cpu_seconds(pid: int) -> float:
-    """User and system CPU time of a running process, from /proc/PID/stat."""
-    try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-    except OSError:
-        raise SimulationError(f"cannot read the CPU time of ngspice (process {pid})") from None
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 def ngspice_environment(run_folder: Path, require_spiceinit: bool = True) -> dict[str, str]:
-    """The environment for ngspice in a run folder, pointing it at the .spiceinit that loads the OSDI models.
-
-    ngspice reads the run folder's own .spiceinit first, then the one in $SPICE_USERINIT_DIR,
-    which is where the sign-off tool puts it.
-    """
-    environment = dict(os.environ)
-    for folder in (run_folder, os.environ.get("SPICE_USERINIT_DIR")):
-        if folder and (Path(folder) / ".spiceinit").is_file():
-            environment["SPICE_USERINIT_DIR"] = str(folder)
-            return environment
-    if require_spiceinit:
-        raise SimulationError(f"no .spiceinit in {run_folder} or $SPICE_USERINIT_DIR, so ngspice would load no OSDI models")
-    return environment
+    return spice.ngspice_environment(run_folder, require_spiceinit, SimulationError)
 
 
 class NgspiceComparator:
@@ -245,10 +269,7 @@ class NgspiceComparator:
         self.folder = (Path(folder) if folder else Path(tempfile.mkdtemp(prefix="girt_tester_"))).resolve()
         self.vdd, self.name, self.tran = vdd, name, tran
         self.early_stop = early_stop and splits_decision(self.fragment)
-        self.require_spiceinit, self.program = require_spiceinit, program
-        self.process: subprocess.Popen | None = None
-        self.transcript = None
-        self.replies = 0
+        self.session = spice.Session(self.folder, name, require_spiceinit, program, SimulationError)
         self.decisions = 0
         self.cpu_seconds = 0.0
 
@@ -277,25 +298,10 @@ class NgspiceComparator:
 
     def start(self) -> None:
         self.folder.mkdir(parents=True, exist_ok=True)
-        environment = ngspice_environment(self.folder, self.require_spiceinit)
-        deck = self.write_deck()
-
-        self.transcript = open(self.folder / f"{self.name}.log", "w")
-        try:
-            self.process = subprocess.Popen([self.program, "-p"], cwd=self.folder, env=environment, text=True, bufsize=1,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        except OSError as error:
-            self.abandon()
-            raise SimulationError(f"cannot start {self.program}: {error}") from None
-
-        # Unsetting interactive makes ngspice exit on a numparam error instead of
-        # waiting on stdin for an answer to "Run Spice anyway? y/n".
-        reply = self.ask(["unset interactive", "set noaskquit", "set nomoremode", f"source {deck}"], f"loading {deck}")
-        if not any(line.startswith("Circuit:") for line in reply):
-            self.abandon()
-            raise SimulationError(f"ngspice loaded no circuit from {deck}; see {self.transcript.name}")
+        ngspice_environment(self.folder, self.session.require_spiceinit)
+        self.session.start(self.write_deck())
         saved = ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
-        self.ask(["option noinit", f"save {' '.join(saved)}", *self.stop_commands()], "saving the outputs")
+        self.session.ask(["option noinit", f"save {' '.join(saved)}", *self.stop_commands()], "saving the outputs")
 
     def stop_commands(self) -> list[str]:
         """Breakpoints that pause the transient once the decision is final; the next tran starts afresh.
@@ -313,49 +319,6 @@ class NgspiceComparator:
         return [f"stop {strobed} when v(outp) gt {high:.12g} when v(outn) lt {low:.12g} when v({SPLIT_NODE}) gt {split:.12g}",
                 f"stop {strobed} when v(outn) gt {high:.12g} when v(outp) lt {low:.12g} when v({SPLIT_NODE}) lt {-split:.12g}"]
 
-    def ask(self, commands: list[str], task: str) -> list[str]:
-        """Send commands and return ngspice's reply, failing on any error text in it."""
-        if self.process is None:
-            raise SimulationError("ngspice is not running")
-        self.replies += 1
-        marker = f"girt-reply-{self.replies}"
-        try:
-            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except OSError:
-            self.abandon()
-            raise SimulationError(f"ngspice ended before {task}; see {self.transcript.name}") from None
-
-        # Read up to the marker
-        reply = []
-        for _ in range(REPLY_LINE_LIMIT):
-            line = self.process.stdout.readline()
-            if not line:
-                self.abandon()
-                raise SimulationError(f"ngspice ended during {task}: {self._tail(reply)}")
-            line = _PROMPT.sub("", line.rstrip("\n"))
-            self.transcript.write(line + "\n")
-            if line == marker:
-                break
-            if line.rstrip().endswith("y/n ?"):
-                self.abandon()
-                raise SimulationError(f"ngspice asked a question during {task}: {self._tail(reply + [line])}")
-            if line not in commands:
-                reply.append(line)
-        else:
-            self.abandon()
-            raise SimulationError(f"ngspice sent over {REPLY_LINE_LIMIT} lines without finishing {task}")
-
-        errors = [line.strip() for line in reply if ERROR_PATTERN.search(line)]
-        if errors:
-            self.abandon()
-            raise SimulationError(f"ngspice failed during {task}: {'; '.join(errors[:3])}")
-        return reply
-
-    def _tail(self, reply: list[str]) -> str:
-        text = " | ".join(line.strip() for line in reply[-6:] if line.strip())
-        return text or "no output"
-
     def decide(self, code: int, vin: float) -> bool:
         if not 0 <= code <= LAST_CODE:
             raise TesterError(f"trim code {code} is outside 0 to {LAST_CODE}")
@@ -363,14 +326,12 @@ class NgspiceComparator:
         commands += [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0:.12g}" for bit in range(BITS)]
         commands += [self.tran, "let girt_outp = v(outp)[length(time) - 1]", "let girt_outn = v(outn)[length(time) - 1]",
                      "print girt_outp", "print girt_outn", "destroy all"]
-        if self.process is None:
-            raise SimulationError("ngspice is not running")
-
         # The CPU time of one decision is read from /proc/PID/stat around the reply,
         # so the model load at start-up is left out.
-        before = _cpu_seconds(self.process.pid)
-        reply = self.ask(commands, f"the decision at code {code}, vin {vin * 1e3:.4f} mV")
-        self.cpu_seconds += _cpu_seconds(self.process.pid) - before
+        pid = self.session.pid
+        before = spice.cpu_seconds(pid, SimulationError)
+        reply = self.session.ask(commands, f"the decision at code {code}, vin {vin * 1e3:.4f} mV")
+        self.cpu_seconds += spice.cpu_seconds(pid, SimulationError) - before
         self.decisions += 1
 
         levels = {}
@@ -383,46 +344,18 @@ class NgspiceComparator:
         try:
             outp, outn = float(levels["girt_outp"]), float(levels["girt_outn"])
         except (KeyError, ValueError):
-            raise SimulationError(f"no reading of v(outp) and v(outn) at code {code}, vin {vin * 1e3:.4f} mV: {self._tail(reply)}") from None
+            raise SimulationError(f"no reading of v(outp) and v(outn) at code {code}, vin {vin * 1e3:.4f} mV: "
+                                  f"{spice.Session.tail(reply)}") from None
         try:
             return decision_from_levels(outp, outn, self.vdd)
         except UndecidedError as error:
             raise UndecidedError(f"at code {code}, vin {vin * 1e3:.4f} mV, {error}") from None
 
     def close(self) -> None:
-        """Quit ngspice and wait for it. Any output after quit ends up in the transcript."""
-        if self.process is None:
-            return
-        process, self.process = self.process, None
-        try:
-            process.stdin.write("quit\n")
-            process.stdin.close()
-        except OSError:
-            pass
-        for _ in range(REPLY_LINE_LIMIT):
-            line = process.stdout.readline()
-            if not line:
-                break
-            self.transcript.write(line)
-        else:
-            process.kill()
-        process.wait()
-        process.stdout.close()
-        self.transcript.close()
+        self.session.close()
 
     def abandon(self) -> None:
-        """Kill ngspice after a failure. It can hang at the end of its input after an error, so it is never asked to quit."""
-        if self.process is not None:
-            process, self.process = self.process, None
-            process.kill()
-            process.wait()
-            for stream in (process.stdin, process.stdout):
-                try:
-                    stream.close()
-                except OSError:
-                    pass
-        if self.transcript is not None:
-            self.transcript.close()
+        self.session.abandon()
 
 
 # Headers
@@ -455,17 +388,12 @@ class Setup:
 
     @classmethod
     def from_environment(cls, fragment: Path = FRAGMENT, tran: str = TRAN, levels: bool = True) -> Setup:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise TesterError(f"{' and '.join(missing)} must be set")
-        folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="girt_tester_")
         try:
-            vdd = float(os.environ.get("SIGNOFF_VDD") or DEFAULT_VDD)
-        except ValueError:
-            raise TesterError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
+            base = spice.Setup.from_environment()
+        except spice.SimulationError as error:
+            raise TesterError(str(error)) from None
         includes = levels_missing_from(Path(fragment)) if levels else ()
-        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(folder), vdd,
-                   Path(fragment), tran, includes)
+        return cls(base.header, base.netlist, base.folder, base.vdd, Path(fragment), tran, includes)
 
     def comparator(self, name: str, header: Path | None = None) -> NgspiceComparator:
         return NgspiceComparator(header or self.header, self.netlist, self.fragment, self.folder, self.vdd, name, self.tran,
@@ -497,17 +425,52 @@ class DriftResult:
     residual: float
     trimmed_residual: float
     decisions: int
+    shared: bool
 
 
-def drift(setup: Setup) -> DriftResult:
-    """Trim at 27 C, then measure the chosen code at the header's own temperature."""
+SHARED_TRIMS = "trims_27c"
+
+
+def trim_key(setup: Setup, reference: Path) -> str:
+    """What a trim at 27 C depends on: the header without its comments, the netlists and the decision deck."""
+    digest = hashlib.sha256()
+    header = "\n".join(line for line in reference.read_text().splitlines() if not line.lstrip().startswith("*"))
+    digest.update(header.encode())
+    for path in (setup.netlist, *setup.includes, setup.fragment):
+        digest.update(str(path.name).encode() + Path(path).read_bytes())
+    digest.update(f"{setup.vdd!r} {setup.tran}".encode())
+    return digest.hexdigest()
+
+
+def drift(setup: Setup, shared: Path | None = None) -> DriftResult:
+    """Trim at 27 C, then measure the chosen code at the header's own temperature.
+
+    The cold and hot corners of one process and supply trim the same circuit at 27 C, as a
+    chip trimmed once and measured at both ends. With a shared folder, the first of the two
+    saves its trim there under a key of everything the trim depends on, and the other reads it.
+    """
     reference = write_header_at_temperature(setup.header, DRIFT_REFERENCE_TEMP, setup.folder)
-    with setup.comparator("drift_trim", header=reference) as comparator:
-        trimmed = trim(comparator)
+    saved = shared / f"{trim_key(setup, reference)}.json" if shared else None
+    trimmed = None
+    if saved and saved.is_file():
+        try:
+            trimmed = TrimResult(**json.loads(saved.read_text()))
+        except (ValueError, TypeError) as error:
+            raise TesterError(f"{saved} holds no trim: {error}") from None
+    reused = trimmed is not None
+    if trimmed is None:
+        with setup.comparator("drift_trim", header=reference) as comparator:
+            trimmed = trim(comparator)
+        if saved:
+            saved.parent.mkdir(parents=True, exist_ok=True)
+            partial = saved.with_suffix(f".{os.getpid()}.part")
+            partial.write_text(json.dumps(asdict(trimmed)))
+            partial.replace(saved)
     with setup.comparator("drift_measure") as comparator:
         counter = CountingComparator(comparator)
-        residual = threshold(counter, trimmed.code)
-    return DriftResult(trimmed.code, residual, trimmed.residual, trimmed.decisions + counter.decisions)
+        residual = threshold_from_zero(counter, trimmed.code)
+    return DriftResult(trimmed.code, residual, trimmed.residual, (0 if reused else trimmed.decisions) + counter.decisions,
+                       reused)
 
 
 # Command line
@@ -542,15 +505,19 @@ def main(arguments: list[str] | None = None) -> int:
             _print("decision_cpu_s", f"{comparator.cpu_seconds / comparator.decisions:.4f}")
         elif options.command == "threshold":
             with setup.comparator(f"threshold_{options.code}") as comparator:
-                vos = threshold(comparator, options.code)
+                vos = threshold_from_zero(comparator, options.code)
             _print("vos_mv", f"{vos * 1e3:.4f}")
             _print("decisions", comparator.decisions)
         else:
-            result = drift(setup)
+            # Beside the sample folders of the same bench, where the other corner's run finds it
+            shared = setup.folder.parent / SHARED_TRIMS if os.environ.get("SIGNOFF_DIR") else None
+            result = drift(setup, shared)
             _print("code", result.code)
             _print("residual_mv", f"{result.residual * 1e3:.4f}")
             _print("residual_abs_mv", f"{abs(result.residual) * 1e3:.4f}")
-    except (TesterError, OSError) as error:
+            _print("trim_shared", int(result.shared))
+            _print("decisions", result.decisions)
+    except (TesterError, spice.SimulationError, OSError) as error:
         print(f"girt.tester: {error}", file=sys.stderr)
         return 1
     return 0

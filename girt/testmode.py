@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from girt import tester
+from girt import spice, tester
 
 ROOT = tester.ROOT
 LOGIC = ROOT / "benches" / "girt_test_logic.cir"
@@ -15,8 +15,9 @@ LIBRARY = ROOT / "build" / "cosim" / "girt_test_cosim.so"
 STEP_MV = 4.0
 FRAME_BITS = 7
 
-# test rises at 4 ns, so the first frame has shifted out by about 150 ns
-TRAN = "tran 10p 156n"
+# test rises at 4 ns, so the first frame has shifted out by about 150 ns. Steps of up to 50 ps
+# are enough at a 4 mV input, and halve the time of the 10 ps steps that the decisions need.
+TRAN = "tran 50p 156n"
 
 
 class FrameError(Exception):
@@ -117,9 +118,9 @@ def count(setup: tester.Setup, code: int, vin: float, name: str) -> int:
     log = setup.folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=tester.ngspice_environment(setup.folder))
+                                stderr=subprocess.STDOUT, env=spice.ngspice_environment(setup.folder))
     text = log.read_text()
-    if result.returncode != 0 or "failed to load simulation binary" in text or tester.ERROR_PATTERN.search(text):
+    if result.returncode != 0 or "failed to load simulation binary" in text or spice.ERROR_PATTERN.search(text):
         raise FrameError(f"ngspice failed on {deck}; see {log}")
     rows = read_columns(setup.folder / f"{name}.dat", 3)
     times, clock, tout, tvalid = (list(column) for column in zip(*rows))

@@ -9,7 +9,7 @@ import pytest
 
 from girt import decide_check, tester
 from girt.tester import (CountingComparator, NgspiceComparator, OutOfSpanError, SimulationError, ThresholdError,
-                         decision_from_levels, find_code, header_at_temperature, threshold, trim)
+                         decision_from_levels, find_code, header_at_temperature, threshold, threshold_from_zero, trim)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOY = ROOT / "tests" / "cases" / "toy_comparator.cir"
@@ -179,6 +179,61 @@ def test_inverted_comparator_fails_trim():
         trim(Synthetic(3e-3, inverted=True))
 
 
+# One-sided search from a known decision
+
+@pytest.mark.parametrize("vos", [0.13e-3, -0.41e-3, 9.2e-3, -23e-3, 149e-3, -149.9e-3])
+def test_threshold_from_zero_finds_both_signs(vos):
+    comparator = Synthetic(vos - 0.2e-3)
+    counter = CountingComparator(comparator)
+    assert abs(threshold_from_zero(counter, 64) - vos) <= TOLERANCE
+    # Only the side that zero points to is searched
+    assert all((vin <= 0) == (vos < 0) for code, vin in comparator.calls[1:])
+
+
+@pytest.mark.parametrize("vos", [0.13e-3, -0.41e-3, 4.1e-3, -7.7e-3])
+def test_threshold_from_zero_needs_fewer_decisions(vos):
+    one_side, both_sides = CountingComparator(Synthetic(vos - 0.2e-3)), CountingComparator(Synthetic(vos - 0.2e-3))
+    threshold_from_zero(one_side, 64)
+    threshold(both_sides, 64)
+    assert one_side.decisions < both_sides.decisions
+
+
+def test_trim_reuses_the_decisions_at_zero():
+    # Bracket codes within one step of zero: 9 decisions of the code search, then 6 for each threshold.
+    comparator = Synthetic(2.1e-3, 0.4e-3)
+    result = trim(comparator)
+    check_trim(comparator, result)
+    assert result.decisions == 9 + 6 + 6
+    thresholds = comparator.calls[9:]
+    high = min(result.code, result.other_code, key=comparator.threshold)
+    assert all(vin < 0 for code, vin in thresholds if code == high)
+    assert all(vin > 0 for code, vin in thresholds if code != high)
+
+
+@pytest.mark.parametrize("offset", [0.1e-3, -6e-3, 30e-3])
+def test_inverted_comparator_fails_one_sided(offset):
+    comparator = Synthetic(offset, inverted=True)
+    with pytest.raises(ThresholdError, match="inverted|no threshold"):
+        threshold_from_zero(comparator, 64)
+
+
+def test_inverted_comparator_near_zero_is_named():
+    with pytest.raises(ThresholdError, match="inverted"):
+        threshold_from_zero(Synthetic(0.3e-3 - 0.2e-3, inverted=True), 64)
+
+
+@pytest.mark.parametrize("decision", [True, False])
+def test_one_sided_without_crossing_raises(decision):
+    class Stuck:
+        def decide(self, code, vin):
+            return decision
+
+    counter = CountingComparator(Stuck())
+    with pytest.raises(ThresholdError, match="no threshold"):
+        threshold_from_zero(counter, 64)
+    assert counter.decisions < 20
+
+
 def test_header_temperature_copy():
     header = "* ss_cold\n.lib models.lib mos_ss\n.option seed=3\n.temp -20\n.param vdd=1.08\n"
     copy = header_at_temperature(header, 27)
@@ -286,7 +341,7 @@ def test_ngspice_process_death_raises(tmp_path):
     comparator = toy(folder)
     comparator.start()
     assert comparator.decide(0, 0.0) is True
-    os.kill(comparator.process.pid, signal.SIGKILL)
+    os.kill(comparator.session.pid, signal.SIGKILL)
     with pytest.raises(SimulationError, match="ended"):
         comparator.decide(127, 0.0)
 
@@ -572,6 +627,42 @@ def test_cli_drift(tmp_path):
     assert figures["code"] == 45
     assert abs(figures["residual_mv"] - (-0.1 + 0.58)) <= 0.01
     assert ".temp 27" in (tmp_path / "header_27c.spice").read_text()
+
+
+def test_drift_shares_the_27c_trim_between_corners(tmp_path):
+    # Cold and hot samples of one process differ in .temp and their comment line only
+    cold = toy_folder(tmp_path / "drift" / "cold_sample_1", offset=7.3e-3, drift=10e-6, temperature=-20)
+    hot = toy_folder(tmp_path / "drift" / "hot_sample_1", offset=7.3e-3, drift=10e-6, temperature=85)
+    (hot / "header.spice").write_text((hot / "header.spice").read_text().replace("* toy corner", "* toy hot corner"))
+    first, first_figures = run_cli(cold, "drift")
+    second, second_figures = run_cli(hot, "drift")
+    assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
+    assert (first_figures["trim_shared"], second_figures["trim_shared"]) == (0, 1)
+    assert first_figures["code"] == second_figures["code"] == 45
+    assert second_figures["decisions"] < first_figures["decisions"] / 2
+    # 10 uV/K either side of 27 C
+    assert abs(first_figures["residual_mv"] - (-0.1 - 0.47)) <= 0.01
+    assert abs(second_figures["residual_mv"] - (-0.1 + 0.58)) <= 0.01
+    assert len(list((tmp_path / "drift" / tester.SHARED_TRIMS).glob("*.json"))) == 1
+
+
+def test_drift_keeps_trims_of_other_circuits_apart(tmp_path):
+    cold = toy_folder(tmp_path / "drift" / "cold_sample_1", offset=7.3e-3, temperature=-20)
+    other = toy_folder(tmp_path / "drift" / "other_sample_1", offset=-5e-3, temperature=85)
+    run_cli(cold, "drift")
+    done, figures = run_cli(other, "drift")
+    assert done.returncode == 0, done.stderr
+    assert figures["trim_shared"] == 0
+    assert len(list((tmp_path / "drift" / tester.SHARED_TRIMS).glob("*.json"))) == 2
+
+
+def test_drift_fails_on_a_garbled_shared_trim(tmp_path):
+    cold = toy_folder(tmp_path / "drift" / "cold_sample_1", offset=7.3e-3, temperature=-20)
+    run_cli(cold, "drift")
+    (saved,) = (tmp_path / "drift" / tester.SHARED_TRIMS).glob("*.json")
+    saved.write_text("{\"code\": 45")
+    done, _ = run_cli(toy_folder(tmp_path / "drift" / "hot_sample_1", offset=7.3e-3, temperature=85), "drift")
+    assert done.returncode != 0 and "holds no trim" in done.stderr
 
 
 @pytest.mark.parametrize("setting, message", [({"garble": 1}, "no valid decision"), ({"offset": 40e-3}, "outside the trim span")])
