@@ -3,9 +3,9 @@
 .include netlist/girt.sp
 .include benches/harness.cir
 
-* A -2 mV strobe at 1 ns leaves the outputs low, as in the delay bench, then the small input is strobed at 3 ns. It is
-* small enough that x - y grows exponentially from well under 5 mV. The model gets the clk level
-* at which the reset conductance changes sign and passes it in as clk_zero.
+* A -2 mV strobe at 1 ns leaves the outputs low, as in the delay bench, and the small input is
+* strobed at 3 ns. It is small enough that x - y grows exponentially from well under 5 mV. The
+* model gets the clk level at which the reset conductance changes sign and passes it in as clk_zero.
 .param vsmall=1.5m vopposite=-2m clk_zero={vdd/2}
 vclk clk_drive 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
 vinp inp_drive 0 pwl(0 {0.6 + vopposite/2} 2n {0.6 + vopposite/2} 2.05n {0.6 + vsmall/2})
