@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After a decision at ss_cold, equalising x and y puts both above the buffer's trip point, so outp and outn both go high and mismatch picks the held state. A large next input during reset also fires an inverter.
      - medium
      - The buffer is gated by clk into the SR latch, so it is set or reset only while clk is low. girt_test's dec input gets input delays from the fastest strobe-to-outp delay to 1.0 ns.
-     - func, which checks that outp and outn are complementary 1.0 ns after each strobe and still held at the end of the next reset, with 125 mV overdrives. Open: flow_hold, because the flow is not built yet.
+     - func, which checks that outp and outn are complementary 1.0 ns after each strobe and still held at the end of the next reset, with 125 mV overdrives, and flow_hold, which times dec from 0.13 ns (the fastest strobe-to-outp delay, ff_cold at 150 mV on the extracted core) to 1.0 ns.
    * - 6
      - At ff_cold a switch sized for a ratio of 1.5 at ss_cold falls to 1.1, or to 0.99 if the NMOS cross pair returns to vss and conducts in reset.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - I_LSB is mirrored from a fixed current, so the correction goes as 1/g_m1 and a 7.4 mV offset trimmed at 27 C drifts by 1.0 to 1.2 mV.
      - medium (stretch)
      - I_LSB from a reference that tracks g_m1 once the binding rows are met.
-     - trim_drift. Open: the DAC still copies the bias current, and the worst of 20 seeds at ss_hot drifts by 1.13 mV.
+     - trim_drift. Open: the DAC still copies the bias current, and the worst of 20 seeds at ss_hot drifts by 1.01 mV.
    * - 10
      - The span from mid code up is 63 steps, so the step floor is 18/63 = 0.286 mV.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - No configuration holds delay, noise and model agreement to the extracted layout, so a schematic delay of 0.95 ns passes while the extracted one is 1.08 ns.
      - medium
      - A second configuration of kind analog for girt_core with the delay, noise and model_delay rows on the extracted netlist, and the estimated wire loads kept in every schematic run.
-     - signoff/girt_core.toml (kind analog) holds the delay row on the drawn core with zero DRC errors and an LVS match, and signoff/girt.toml simulates every bench on the extracted core. The input_finger_swap fault is caught by LVS.
+     - signoff/girt_core.toml (kind analog) holds the delay row on the drawn core with zero DRC errors and an LVS match, and signoff/girt.toml simulates every bench on the extracted core, model_delay included (1.7 to 5.0 %). The input_finger_swap fault is caught by LVS.
    * - 14
      - The noise estimate used the track phase alone and divided a strong switch's sampled noise by a track gain of 0.57, so it read 0.80 mV at ss_hot, while the input pair keeps driving the latch through regeneration with a gain near 2.
      - high

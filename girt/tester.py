@@ -377,11 +377,7 @@ def write_header_at_temperature(header: Path, temperature: float, folder: Path) 
 # Settings from the sign-off tool
 
 @dataclass(frozen=True)
-class Setup:
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
+class Setup(spice.Setup):
     fragment: Path = FRAGMENT
     tran: str = TRAN
     includes: tuple[Path, ...] = ()
@@ -393,7 +389,7 @@ class Setup:
         except spice.SimulationError as error:
             raise TesterError(str(error)) from None
         includes = levels_missing_from(Path(fragment)) if levels else ()
-        return cls(base.header, base.netlist, base.folder, base.vdd, Path(fragment), tran, includes)
+        return cls(base.header, base.netlist, base.folder, base.vdd, fragment=Path(fragment), tran=tran, includes=includes)
 
     def comparator(self, name: str, header: Path | None = None) -> NgspiceComparator:
         return NgspiceComparator(header or self.header, self.netlist, self.fragment, self.folder, self.vdd, name, self.tran,

@@ -17,32 +17,37 @@ While clk is high the latch's reset switch holds x and y together and x - y foll
 
 ## Results
 
-The core (preamplifier, latch with its reset switch, output buffer) is drawn, and every bench of `signoff/girt.toml` simulates the Magic-extracted core beside the schematic trim DAC and bias. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`). Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+The core (preamplifier, latch with its reset switch, output buffer) is drawn. Every bench of `signoff/girt.toml` simulates it from Magic's extraction, with the fingers that both halves share merged into one device each (`make merged`, see doc/notes/finger-merge-mismatch.md), beside the schematic trim DAC and bias. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`). Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. [doc/datasheet.md](doc/datasheet.md) sets them beside the schematic and the model. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | func, correct strobes of 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | delay at 2 mV, ns | ≤ 1.0 | 0.48 | 0.77 | 0.88 | 0.41 | 0.46 |
 | noise, mV rms, two-phase estimate from .noise | ≤ 0.35 | **0.38** | 0.35 | **0.51** | 0.32 | **0.41** |
-| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.83 | | | | |
-| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.18 | 0.16 | 0.21 | 0.16 | 0.23 |
+| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.28 | | | | |
+| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.20 | 0.16 | 0.21 | 0.16 | 0.21 |
 | largest trim step, mV | ≤ 0.5 | 0.38 | 0.35 | 0.47 | 0.34 | 0.43 |
 | trim span from mid code down, mV | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
 | trim span from mid code up, mV | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at threshold + 4 mV | 64 | 64 | 64 | 64 | 64 | 64 |
 | test-mode count at threshold - 4 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | power at mid code, mW | ≤ 1.6 | 1.52 | | | | |
+| model delay against the transistors at 2 mV, % | ≤ 15 | 1.9 | 1.7 | 3.0 | 5.0 | 4.5 |
 | reset conductance, clk high, uS | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
 | reset conductance, clk low, uS | < 0 | -1038 | -1049 | -878 | -1209 | -1015 |
-| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.48 | 0.71 | 0.74 | 0.90 |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | |
+| flow violations, setup and hold slack at slow and fast, ns | 0, ≥ 0, ≥ 0 | 0, 0.038, 0.069 | | | | |
+| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.90 | **1.01** | 0.59 | 0.98 |
+| error probability at 2 mV within 1.0 ns, model (stretch) | ≤ 1e-8 | | **1.2e-8** | **2.7e-3** | | |
 | *the project's own rows* | | | | | | |
 | preamplifier gain | 3.5 to 4.5 | **2.42** | **2.42** | **1.87** | **2.54** | **2.30** |
-| func with a 0.7 ns reset | 8 | **7** | **6** | **3** | 8 | **7** |
+| func with a 0.7 ns reset | 8 | **7** | **6** | **4** | 8 | **7** |
 | reset switch ratio g_sw/(g_m/2) | ≥ 1.5 | 7.4 | 10.2 | 7.8 | 6.7 | 5.1 |
 | reset switch overdrive at balance, mV | ≥ 150 | 232 | 246 | 274 | 199 | 215 |
 | bias lines against 20 uA, worst, % | ±2 | -0.11 | -0.84 | -0.55 | 0.27 | 0.48 |
+| model trim step, mV | ≤ 0.5 | 0.36 | | | | |
 
-Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the locked delay row on the drawn core at the five corners (the same figures as above). The other headroom margins are met at every corner, the narrow-switch fault is caught by reset_hold on the extracted core, and the input-finger fault by LVS. Model agreement, the error probability, the logic bench and reset test and the OpenROAD flow are not built yet and have no figure.
+Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the locked delay row on the drawn core at the five corners, from Magic's own netlist (0.41 to 0.88 ns). The other headroom margins are met at every corner. All four planted faults are caught: the narrow reset switch by reset_hold on the extracted core, the input-finger swap by LVS, the DAC unit mirror drawn twice as wide by trim_step and by the model's trim step, and the 63-strobe frame by the logic bench.
 
 The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound follows it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md).
 
@@ -63,7 +68,17 @@ make typ     # the whole comparator at tt with a 2 mV input: delay and decision
 make test    # the unit tests, then signoff run on signoff/girt.toml and signoff/girt_core.toml
 ```
 
-`make test` is the test command, and CI runs it through `.ci/run`. It needs ngspice, Verilator, Icarus Verilog, KLayout, Magic, Netgen, the IHP SG13G2 kit under $PDK_ROOT and `signoff` on the path, and pytest, which `.ci/run` installs. `make layout` draws the core, `make pex` runs the kit's DRC, the extraction, LVS and the delay bench on it, and `make layout-png` redraws the picture below. `make corners`, `make trim CORNER=ss_cold`, `make crossings` (doc/crossings.md), `make decide-check` and `make devices` run the longer sweeps outside CI. `make model` stops with "not built yet".
+`make test` is the test command, and CI runs it through `.ci/run`. It needs ngspice, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Yosys, OpenROAD with the kit's ORFS flow under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and `signoff` on the path, and pytest and scipy, which `.ci/run` installs.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws girt_core into build/layout/girt_core.gds |
+| `make merged` | draws it, extracts it with Magic and merges the fingers that both halves share (girt/pex_merge.py), the netlist that signoff/girt.toml simulates |
+| `make pex` | the kit's DRC, Magic's extraction, LVS and the delay bench on the drawn core (signoff/girt_core.toml) |
+| `make layout-png` | redraws the layout picture |
+| `make model CORNER=ff_hot VIN=2e-3` | the model's block runs at one corner, then its delay and error probability at VIN above the threshold |
+| `make datasheet-plots` | the datasheet's plots in doc/plots, from the last `signoff run signoff/girt.toml` |
+| `make corners`, `make trim CORNER=ss_cold`, `make crossings`, `make decide-check`, `make devices` | longer sweeps outside CI (doc/crossings.md comes from `make crossings`) |
 
 ## Ports
 
@@ -84,7 +99,7 @@ The input must not move during regeneration because the latch's input pair keeps
 
 With test high, girt_test repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge (a full period after that decision's strobe), then shifts the count (0 to 64) out on tout during the next seven strobes with tvalid high. The testmode bench runs it inside ngspice through d_cosim with Verilator, after the tester procedure has found the trim code.
 
-The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input, widening its range until the two ends decide differently, and keeps the code with the smaller residual. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
+The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input to 20 µV, and keeps the code with the smaller residual. The search has already decided both codes at zero input, so each threshold search steps away from zero only on the side that decision points to, doubling its step until the decision changes. The drift row's cold and hot corners of one process and supply share one trim at 27 °C, as a part trimmed once and measured at both temperatures. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
 
 ## Layout of the repository
 
@@ -92,9 +107,10 @@ The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero in
 |---|---|
 | netlist/ | one block a file, as SPICE subcircuits, with girt_core.sp and girt.sp as the levels above |
 | layout/ | the script that draws girt_core |
-| benches/ | ngspice decks, the shared harness and the tester's one-strobe fragment |
+| benches/ | ngspice decks, the shared harness, the tester's one-strobe fragment and the logic testbenches in logic/ |
 | rtl/ | girt_test in SystemVerilog and its d_cosim wrapper |
-| girt/ | the tester procedure, the test-mode bench, the crossings run and the decision-deck check |
+| girt/ | the tester procedure, the ngspice driver, the model, the probit fit, the test-mode and logic benches, the finger merge, the plots, the crossings run and the decision-deck check |
+| flow/ | the OpenROAD flow script for girt_test, its SDC and configuration |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, stand-in blocks in cases/ and the planted faults in faults/ |
 | doc/ | the design review table, the crossings record and notes on each design failure met |

@@ -1,0 +1,124 @@
+# Girt fine comparator
+
+Girt is the fine comparator for the second stage of a 10-bit, ±0.5 V two-step subranging ADC on IHP SG13G2 (sg13_lv MOS, 1.2 V). The residue reaches it scaled four times, so it must resolve 1.95 mV, half a scaled LSB, at 500 MS/s around a 0.6 V common mode. Its offset is trimmed by a 7-bit current DAC at the preamplifier outputs, and a test mode counts its decisions so that a production tester can find the trim code and measure what is left.
+
+![girt_core layout](girt_core_layout.png)
+
+The drawn core (preamplifier, latch with its reset switch and output buffer) is 43.8 µm by 97.5 µm. The trim DAC, the bias and the test logic sit beside it.
+
+## Operation
+
+While clk is high the preamplifier (gain about 2.4) drives the latch through two source followers, and the reset switch holds the latch nodes x and y together, so x − y follows the amplified input. The falling clk edge is the strobe. The switch opens and the latch regenerates from the imbalance it holds. Each side of the output buffer is a skewed inverter whose trip point lies above the balance point, and it sets or resets a NAND latch only while clk is low. The decision on outp and outn is therefore held through the next reset, and outp and outn are never high together.
+
+| quantity | value |
+|---|---|
+| clock | 500 MHz, 50 % duty, 50 ps edges, the falling edge strobes |
+| input common mode | 0.6 V, differential range ±150 mV |
+| input | must hold from the strobe until clk rises, because the latch's input pair drives x and y during regeneration |
+| decision | outp high when inp > inn at the strobe |
+| delay, strobe to output at 2 mV | 1.0 ns at most at every corner, figures below |
+| supply | 1.2 V, 1.08 to 1.32 V, −20 to 85 °C |
+| bias | 20 µA into ibias, sourced from vdd |
+| power at mid code, tt | 1.6 mW at most |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V |
+| inp, inn | input | residue, driven through 100 Ω |
+| clk | input | strobe clock, driven through 100 Ω |
+| ibias | input | 20 µA from vdd |
+| trim0 to trim6 | input | trim code, static CMOS levels. Code 64 is mid scale and a higher code raises the threshold |
+| outp, outn | output | held decision, each loaded by two sg13g2_nand2_1 inputs and 10 fF of wire |
+| test | input | test-mode enable, asynchronous, synchronised inside by two flops |
+| rst_n | input | active-low asynchronous reset of the test logic |
+| tout, tvalid | output | test-mode count, MSB first, one bit a strobe while tvalid is high |
+
+## Test mode and trim
+
+With test high, the test logic repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge, that is a full period after the decision's own strobe. Then it shifts the count (0 to 64, seven bits) out on tout during the next seven strobes with tvalid high. The frame restarts as soon as the last bit has gone out, and dropping test clears the count and both outputs.
+
+| frame strobe | tout | tvalid |
+|---|---|---|
+| 0 to 63 | 0 | 0 (count in progress) |
+| 64 to 70 | count bit 6 down to bit 0 | 1 |
+
+A production tester trims each part at 27 °C with the input held at zero:
+
+1. Decide at codes 0 and 127. If both decide the same way, the offset lies outside the trim span and the part fails.
+2. Binary search between them with one decision a code, always keeping one end that decides high and one that decides low. This ends on two adjacent codes even if the DAC is not monotonic.
+3. Find the threshold of both codes by bisection on the input to 20 µV. Each search starts from the decision already made at zero and looks only on the side it points to.
+4. Keep the code with the smaller residual.
+
+With the comparator's noise, each decision is a count over a frame rather than a single strobe, and `girt/probit.py` fits counts at several inputs to an offset and a noise sigma. On transistors in ngspice, which are silent in transient, the search reads one decision a code, and the test mode reads 64 at +4 mV above the threshold and 0 at −4 mV.
+
+![counts and probit fit](plots/probit.png)
+
+![threshold against code](plots/threshold_code.png)
+
+![offset before and after trim](plots/trim.png)
+
+## Model
+
+`girt/model.py` predicts the delay and the error probability from block runs at one corner:
+
+t_d(v) = t_0 + τ·ln(V_trip/(G·|v|)), v_meta = (V_trip/G)·exp(−(1.0 ns − t_0)/τ), P(v) = Φ((v_meta − v)/σ_n)
+
+Here v is the input above the threshold, and v_meta is the smallest input that resolves within 1.0 ns. t_0 is the time from the clk edge at half supply to the clk level at which the reset conductance changes sign (reset bench). G = A_t + A_r and σ_n come from the two-phase noise estimate (noise bench). τ is the growth time of x − y from 5 to 50 mV after a 1.5 mV strobe that follows a −2 mV decision (regeneration bench), and V_trip carries x − y along that exponential from t_0 to the output's half-supply crossing in the same run. It is a fitted extrapolation rather than a voltage found on any node. The offset at mid code and the trim step come from the DAC bench. `make model CORNER=ff_hot VIN=2e-3` prints the delay and the error probability at one corner and input.
+
+![delay against input](plots/delay.png)
+
+## Results
+
+Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` (`signoff run signoff/girt.toml`), which simulates the drawn core from Magic's extraction with its shared fingers merged, beside the schematic trim DAC and bias. *Schematic* is `signoff sim signoff/girt.toml BENCH --schematic --corner C` on the same commit's circuits. *Model* is the model bench (`python3 -m girt.model bench` through signoff), whose parameters come from block runs on the netlist named. The test-mode, trim, drift and logic rows ran on the extracted core only.
+
+| quantity | run | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| correct strobes of 8 (func) | extracted | 8 | 8 | 8 | 8 | 8 | 8 |
+| | schematic | | 8 | 8 | 8 | 8 | 8 |
+| delay at 2 mV, ns | model, extracted blocks | | 0.493 | 0.785 | 0.906 | 0.428 | 0.483 |
+| | extracted | ≤ 1.0 | 0.485 | 0.772 | 0.880 | 0.408 | 0.462 |
+| | model, schematic blocks | | 0.503 | 0.752 | 0.862 | 0.404 | 0.458 |
+| | schematic | | 0.491 | 0.739 | 0.837 | 0.372 | 0.425 |
+| model delay error, % | extracted | ≤ 15 | 1.9 | 1.7 | 3.0 | 5.0 | 4.5 |
+| | schematic | | 2.5 | 1.7 | 3.0 | 8.4 | 7.8 |
+| noise, two-phase estimate, mV rms | extracted | ≤ 0.35 | **0.38** | 0.35 | **0.51** | 0.32 | **0.41** |
+| | schematic | | **0.39** | **0.37** | **0.54** | 0.34 | **0.43** |
+| error probability at 2 mV within 1.0 ns (model, stretch) | extracted blocks | ≤ 1e-8 | | **1.2e-8** | **2.7e-3** | | |
+| offset sigma before trim, 40 seeds, mV | extracted | ≤ 5 | 3.28 | | | | |
+| | schematic | | 4.90 | | | | |
+| offset after trim, worst of 40 seeds, mV | extracted | ≤ 0.5 | 0.20 | 0.16 | 0.21 | 0.16 | 0.21 |
+| largest trim step, mV | extracted and schematic | ≤ 0.5 | 0.38 | 0.35 | 0.47 | 0.34 | 0.43 |
+| mean trim step, mV | model | | 0.36 | 0.33 | 0.45 | 0.33 | 0.42 |
+| trim span down from mid code, mV | extracted and schematic | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
+| trim span up from mid code, mV | extracted and schematic | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
+| test-mode count at +4 mV and −4 mV | extracted | 64 and 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 |
+| drift of a 27 °C trim, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.90 | **1.01** | 0.59 | 0.98 |
+| power at mid code, mW | extracted | ≤ 1.6 | 1.52 | | | | |
+| | schematic | | 1.52 | 1.20 | 1.26 | 1.83 | 1.90 |
+| reset conductance, clk high, µS | extracted | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
+| reset conductance, clk low, µS | extracted | < 0 | −1038 | −1049 | −878 | −1209 | −1015 |
+
+Figures in bold miss their limit. The trim DAC and its bench are schematic in both runs and the DC figures of the core agree to four digits, so the step and span rows are the same on both. Power is held at tt only, and the schematic row shows the other corners for reference. The logic bench found no failure in 17,592 strobes with the model's offset (0.19 mV) and noise (0.38 mV) at tt, and the reset test no unknown output. The test logic routes through the kit's OpenROAD flow with no violation, a worst setup slack of 0.038 ns and a worst hold slack of 0.069 ns over its slow and fast corners with a 5 % derate.
+
+The model's parameters at each corner, from the same clean-clone run:
+
+| corner | τ, ps | G | t_0, ps | offset at mid code, mV | σ_n, mV | v_meta, mV |
+|---|---|---|---|---|---|---|
+| tt | 64.7 | 3.10 | −18.3 | 0.189 | 0.375 | 0.0007 |
+| ss_cold | 63.4 | 2.85 | −16.4 | 0.174 | 0.348 | 0.062 |
+| ss_hot | 83.0 | 2.38 | −15.8 | 0.234 | 0.513 | 0.570 |
+| ff_cold | 49.4 | 3.22 | −20.6 | 0.170 | 0.324 | 0.0000 |
+| ff_hot | 61.1 | 3.23 | −20.6 | 0.215 | 0.414 | 0.0004 |
+
+A negative t_0 means the reset conductance changes sign before clk reaches half supply.
+
+## Known limits
+
+- **Noise.** The two-phase estimate reads 0.32 to 0.51 mV against 0.35 mV, over the limit at tt, ss_hot and ff_hot. The latch's noise is referred through a preamplifier gain of 1.9 to 2.5, not the four the plan aimed at, because every variant with more gain lost the strobe after a 125 mV overdrive.
+- **Error probability.** At ss_hot the 2 mV delay of 0.88 ns leaves little time, so an input 0.57 mV above the threshold is the smallest that resolves within 1.0 ns, and with σ_n of 0.51 mV the model gives 2.7e-3.
+- **Reset time.** With the reset phase cut to 0.7 ns, the strobes after a 125 mV overdrive decide wrong at four corners (4 to 7 of 8 correct). At the 0.95 ns of a 500 MHz clock with 50 ps edges every strobe is correct.
+- **Offset and the mismatch model.** The kit draws one length and width error for each device line, however many fingers it has. The schematic's multi-finger lines give an offset sigma of 4.90 mV, and the extracted core, where every matched finger has its own line, 3.28 mV. A production lot may sit between the two.
+- **Load on outp.** The benches load outp and outn with two sg13g2_nand2_1 inputs and 10 fF. The routed test logic puts an sg13g2_buf_8 on dec, which adds about 8.6 fF to outp that the benches do not include.
+- **Drift.** The trim DAC's unit current is mirrored from the bias, so the step does not track the preamplifier's g_m, and a 27 °C trim drifts by up to 1.01 mV at ss_hot (stretch row).
