@@ -75,6 +75,11 @@ model:
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 	python3 -m girt.model at build/model_$(CORNER)/spec/model/$(CORNER)/model.json --vin $(VIN)
 
+# Transient noise with device noise sources at one corner, fitted with the probit (doc/notes/noise-transient.md)
+.PHONY: noise-check
+noise-check:
+	python3 -m girt.noise_check --corner $(CORNER)
+
 # The datasheet's plots in doc/plots, from the last `signoff run $(CONFIG)` and a few runs at tt
 .PHONY: datasheet-plots
 datasheet-plots:

@@ -88,6 +88,7 @@ class TrimResult:
     other_code: int
     other_residual: float
     decisions: int
+    other_width: float = 0.0
 
 
 def _decide(comparator: Comparator, code: int, vin: float) -> bool:
@@ -215,15 +216,70 @@ def threshold_from_zero(comparator: Comparator, code: int) -> float:
 
 # Whole trim
 
+@dataclass
+class _Interval:
+    """Where one code's threshold lies, with the code deciding low at low and high at high."""
+    code: int
+    low: float
+    high: float
+
+    @property
+    def width(self) -> float:
+        return self.high - self.low
+
+    @property
+    def middle(self) -> float:
+        return (self.low + self.high) / 2
+
+    @property
+    def nearest(self) -> float:
+        return 0.0 if self.low <= 0 <= self.high else min(abs(self.low), abs(self.high))
+
+    @property
+    def farthest(self) -> float:
+        return max(abs(self.low), abs(self.high))
+
+    def bisect(self, comparator: Comparator) -> None:
+        middle = self.middle
+        if _decide(comparator, self.code, middle):
+            self.high = middle
+        else:
+            self.low = middle
+
+
 def trim(comparator: Comparator) -> TrimResult:
+    """The code search, then the thresholds of both codes, bisected in turn until the better one is known.
+
+    The search has decided both codes at zero input already, so each threshold is looked for on
+    the side that decision points to. Once one code's residual must be smaller than any the
+    other can have, only the better code is bisected on to the resolution.
+    """
     counter = CountingComparator(comparator)
     bracket = find_code(counter)
-    # The search has decided both codes at zero input already, so each threshold is looked for on one side.
-    residuals = {code: threshold(counter, code, at_start=decision)
-                 for code, decision in ((bracket.high_code, True), (bracket.low_code, False))}
-    best, other = sorted(residuals, key=lambda code: abs(residuals[code]))
-    return TrimResult(code=best, residual=residuals[best], other_code=other, other_residual=residuals[other],
-                      decisions=counter.decisions)
+    intervals = []
+    for code, decision in ((bracket.high_code, True), (bracket.low_code, False)):
+        low, high, at_low, at_high = _bracket_one_side(counter, code, 0.0, decision, START_HALF_WIDTH, INPUT_LIMIT)
+        if at_low and not at_high:
+            raise _inverted(code, low, high)
+        intervals.append(_Interval(code, low, high))
+
+    first, second = intervals
+    while True:
+        settled = next((better for worse, better in ((first, second), (second, first))
+                        if worse.nearest > better.farthest), None)
+        if settled is not None:
+            if settled.width <= RESOLUTION:
+                break
+            settled.bisect(counter)
+            continue
+        wide = [interval for interval in intervals if interval.width > RESOLUTION]
+        if not wide:
+            break
+        max(wide, key=lambda interval: interval.width).bisect(counter)
+
+    best, other = sorted(intervals, key=lambda interval: abs(interval.middle))
+    return TrimResult(code=best.code, residual=best.middle, other_code=other.code, other_residual=other.middle,
+                      decisions=counter.decisions, other_width=other.width)
 
 
 # Decision from output levels

@@ -50,7 +50,7 @@ def check_trim(comparator, result):
     truth, other_truth = comparator.threshold(result.code), comparator.threshold(result.other_code)
     assert (truth > 0) != (other_truth > 0)
     assert abs(result.residual - truth) <= TOLERANCE
-    assert abs(result.other_residual - other_truth) <= TOLERANCE
+    assert abs(result.other_residual - other_truth) <= result.other_width / 2 + 1e-12
     assert abs(truth) <= abs(other_truth) + 2 * TOLERANCE
 
 
@@ -123,7 +123,7 @@ def test_offset_outside_span_raises(offset, side):
     assert [code for code, vin in comparator.calls] == [0, 127]
 
 
-@pytest.mark.parametrize("fail_at", [0, 1, 5, 12, 20])
+@pytest.mark.parametrize("fail_at", [0, 1, 5, 12, 15])
 def test_failing_simulator_propagates(fail_at):
     comparator = Failing(3.0e-3, fail_at)
     with pytest.raises(SimulationError, match="aborted"):
@@ -199,15 +199,34 @@ def test_threshold_from_zero_needs_fewer_decisions(vos):
 
 
 def test_trim_reuses_the_decisions_at_zero():
-    # Bracket codes within one step of zero: 9 decisions of the code search, then 6 for each threshold.
+    # Codes 58 and 59 sit at -0.1 and +0.3 mV. After the 9 decisions of the code search, one
+    # each brackets them in 0.5 mV, two more halve both, and once 59 can only be the worse
+    # code, four bisect 58 alone to 15.6 uV.
     comparator = Synthetic(2.1e-3, 0.4e-3)
     result = trim(comparator)
     check_trim(comparator, result)
-    assert result.decisions == 9 + 6 + 6
+    assert (result.code, result.other_code) == (58, 59)
+    assert result.decisions == 9 + 2 + 2 + 4
+    assert result.other_width == pytest.approx(0.25e-3)
     thresholds = comparator.calls[9:]
     high = min(result.code, result.other_code, key=comparator.threshold)
     assert all(vin < 0 for code, vin in thresholds if code == high)
     assert all(vin > 0 for code, vin in thresholds if code != high)
+
+
+def test_trim_keeps_the_code_and_residual_of_full_bisection():
+    # Against both thresholds bisected to the end, on random DACs with both signs of offset
+    generator = random.Random(11)
+    for _ in range(200):
+        comparator = Synthetic(generator.uniform(-15e-3, 15e-3), generator.uniform(0.3e-3, 0.47e-3),
+                               {code: generator.gauss(0, 0.05e-3) for code in range(128)})
+        result = trim(comparator)
+        bracket = find_code(comparator)
+        full = {code: threshold(comparator, code, at_start=decision)
+                for code, decision in ((bracket.high_code, True), (bracket.low_code, False))}
+        best = min(full, key=lambda code: abs(full[code]))
+        assert result.code == best and result.residual == full[best]
+        assert result.decisions <= 9 + 12
 
 
 @pytest.mark.parametrize("offset", [0.1e-3, -6e-3, 30e-3])

@@ -78,6 +78,7 @@ make test    # the unit tests, then signoff run on signoff/girt.toml and signoff
 | `make layout-png` | redraws the layout picture |
 | `make model CORNER=ff_hot VIN=2e-3` | the model's block runs at one corner, then its delay and error probability at VIN above the threshold |
 | `make datasheet-plots` | the datasheet's plots in doc/plots, from the last `signoff run signoff/girt.toml` |
+| `make noise-check CORNER=ss_hot` | the comparator in transient with seeded device noise sources, counted and fitted with the probit, outside CI (doc/notes/noise-transient.md) |
 | `make corners`, `make trim CORNER=ss_cold`, `make crossings`, `make decide-check`, `make devices` | longer sweeps outside CI (doc/crossings.md comes from `make crossings`) |
 
 ## Ports
