@@ -77,7 +77,7 @@ model:
 
 # Transient noise with device noise sources at one corner, fitted with the probit (doc/notes/noise-transient.md)
 .PHONY: noise-check
-noise-check:
+noise-check: merged
 	python3 -m girt.noise_check --corner $(CORNER)
 
 # The datasheet's plots in doc/plots, from the last `signoff run $(CONFIG)` and a few runs at tt

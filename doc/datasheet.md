@@ -117,6 +117,8 @@ A negative t_0 means the reset conductance changes sign before clk reaches half 
 ## Known limits
 
 - **Noise.** The two-phase estimate reads 0.32 to 0.51 mV against 0.35 mV, over the limit at tt, ss_hot and ff_hot. The latch's noise is referred through a preamplifier gain of 1.9 to 2.5, not the four the plan aimed at, because every variant with more gain lost the strobe after a 125 mV overdrive.
+- **Noise in transient.** With seeded device noise sources in a transient (`make noise-check`, doc/notes/noise-transient.md), the probit fit of the counts gives 0.369 ± 0.045 mV at ss_hot and 0.273 ± 0.033 mV at tt. That lies within one standard error of the root-sum-square estimate (0.403 and 0.296 mV) and more than three below the row's sum (0.513 and 0.375 mV), so the row's figure is likely pessimistic.
+- **Memory.** A decision shifts the next threshold. At ss_hot the threshold lies at 0.90 mV after a low decision and at −0.16 mV after a high one, about 1.1 mV apart, and at tt at 0.52 mV after a low one, against 0.38 and 0.30 mV for a single strobe from rest (the same transient check). The tester's searches strobe once from rest, so the trim and offset rows do not see this, but the test mode counts 64 consecutive strobes at one input and its counts include it.
 - **Error probability.** At ss_hot the 2 mV delay of 0.88 ns leaves little time, so an input 0.57 mV above the threshold is the smallest that resolves within 1.0 ns, and with σ_n of 0.51 mV the model gives 2.7e-3.
 - **Reset time.** With the reset phase cut to 0.7 ns, the strobes after a 125 mV overdrive decide wrong at four corners (4 to 7 of 8 correct). At the 0.95 ns of a 500 MHz clock with 50 ps edges every strobe is correct.
 - **Offset and the mismatch model.** The kit draws one length and width error for each device line, however many fingers it has. The schematic's multi-finger lines give an offset sigma of 4.90 mV, and the extracted core, where every matched finger has its own line, 3.28 mV. A production lot may sit between the two.
