@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A clean-clone CI run took 171 core-minutes, 86 minutes on two cores before the extracted core, the flow and the faults.
      - medium
      - At most 100 core-minutes, decisions under 0.4 s, a whole run timed.
-     - The decision time printed by the trim bench and the README's timing of a clean-clone run.
+     - The decision time printed by the trim bench (0.58 to 0.93 s on the merged extracted core with eight runs at once) and the README's timing of a clean-clone run, 112 core-minutes. Open: the budget is missed by 12 %, see signoff/pending.
    * - 21
      - A gain-4 preamplifier still read -14 mV at pp - pn 0.9 ns after a 125 mV overdrive at ss_hot.
      - high
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 0.4 s a decision the tester rows alone take 43 core-minutes, before extraction, the flow, the model and the faults.
      - medium
      - A shorter decision deck, taken only where the same seeds decide alike, and a whole run timed.
-     - make decide-check, which runs the old and new decks decision by decision on the same seeds, and the README's timing.
+     - make decide-check, which runs the old and new decks decision by decision on the same seeds. A deck with 40 ps steps moved thresholds by 0.5 to 4 uV and changed a trim decision, so the deck stays as it was, and the time came from merging the extracted core's shared fingers, sharing the drift row's 27 C trim and fewer decisions in each search (tests/test_tester.py holds the search to the full bisection's code and residual).
    * - 23
      - Once girt_core replaces its children, the reset bench, which built the chain from the children, stops on an unknown subcircuit, and the narrow-switch fault patches a netlist that no bench simulates.
      - high

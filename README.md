@@ -51,7 +51,7 @@ Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: ze
 
 The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound follows it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md).
 
-The clean-clone run of `.ci/run` took 32 minutes 41 seconds of wall time on eight cores and 247 minutes of CPU (`/usr/bin/time -v bash .ci/run` with an empty HOME), against a budget of 100 core-minutes. The tester rows dominate it: their 200 trims, 80 drift searches, 40 offset searches and 5 test-mode runs make about 8,000 decisions, and a decision on the extracted core costs 1.3 s of CPU under full load, against 0.35 s on the schematic (`make decide-check`).
+The clean-clone run of `.ci/run` took 18 minutes 37 seconds of wall time on eight cores and 112 minutes of CPU (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running), against a budget of 100 core-minutes, down from 247 before. The tester rows still dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches and 5 test-mode trims make about 5,500 decisions, and a decision on the merged extracted core costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest), against 1.1 s on Magic's own netlist. The decision deck itself is unchanged, so the tester decides exactly as before. What remains pending is in signoff/pending.
 
 ## Layout
 
