@@ -1,0 +1,24 @@
+# The CI run's CPU time
+
+A clean-clone run of `.ci/run` must stay under 100 core-minutes. It took 247 once every bench ran on the extracted core, and it takes 112 now (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running, 18 minutes 37 seconds on eight cores).
+
+## Where it goes
+
+The tester rows make about 5,500 decisions: 200 trims at the five corners, 80 drift searches, 40 offset searches and 5 test-mode trims. Each decision is one transient of the decision deck, stopped once the decision is final, and costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest, because its output buffer is slow and the run goes on until the outputs settle). That is about 65 of the 112 minutes. The test-mode frames take about 8, the deck benches about 10 (both estimated from single runs), and the model, logic, flow, faults, layout, extraction and tests the rest.
+
+## What was tried
+
+| attempt | result |
+|---|---|
+| decision deck read at 2.45 ns with an early stop, in place of 2.9 ns | kept, 2x faster, and `make decide-check` found every decision alike on 24 seeds |
+| steps of up to 40 ps in the decision deck | dropped: thresholds moved by 0.5 to 4 uV and 2 of 9 seeds changed a trim decision, so the deck would not decide exactly as before |
+| every parallel finger of the extracted core merged | dropped: the kit's per-line length error then rules the offset, which read 5.36 mV against 5 mV (doc/notes/finger-merge-mismatch.md) |
+| only the fingers that both halves share merged | kept, 188 devices down to 84, a decision 1.07 s down to 0.61 s at ss_hot |
+| the drift row's cold and hot corners share one 27 C trim | kept, 40 of 80 trims saved |
+| each threshold searched from the decision already made at zero, on one side only | kept, 25 decisions a trim down to 21 |
+| the two codes' thresholds bisected in turn, stopping on the worse one once the better is certain | kept, 21 down to about 18, with the same code and residual as before on every seed |
+| test-mode frames with steps of up to 50 ps | kept, a quarter off the frames |
+
+## What is left
+
+The decision deck must decide exactly as it does, so its steps and tolerances stay. The harness must load the outputs with the real NAND2 gates, and the trim DAC, bias and gates add 66 devices to the core's 84 in every decision. The counts are set by the specification (40 seeds at five corners for the trim, 20 at four for the drift). The CPU time also depends on how many runs share the machine: a trim at tt cost 0.55 s a decision with four runs at once and 0.61 to 0.71 s with eight to ten. On two cores the run would take about an hour.
