@@ -515,24 +515,12 @@ def libraries(circuit: Circuit) -> list[Path]:
 
 
 def ngspice(folder: Path, deck: str, name: str) -> subprocess.Popen:
-    """Start ngspice on a deck. Its notes on stderr go to a file of their own, because they
-    would otherwise land in the middle of the figures it prints."""
     (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
-        try:
-            return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
-                                    env=spice.ngspice_environment(folder, error=CheckError))
-        except OSError as error:
-            raise CheckError(f"cannot start ngspice: {error}") from None
+    return spice.start_batch(folder, name, CheckError)
 
 
 def finish(process: subprocess.Popen, folder: Path, name: str) -> list[str]:
-    code = process.wait()
-    lines = (folder / f"{name}.log").read_text().splitlines()
-    errors = spice.errors_in(lines + (folder / f"{name}.err").read_text().splitlines())
-    if code != 0 or errors:
-        raise CheckError(f"{name} failed ({'; '.join(errors[:3]) or f'exit {code}'}); see {folder / name}.log")
-    return lines
+    return spice.finish_batch(process, folder, name, CheckError)
 
 
 # Noise at each clk level

@@ -182,6 +182,35 @@ class Session:
 
 # Batch runs of the project's decks
 
+def start_batch(folder: Path, name: str, error: type[Exception] = SimulationError,
+                program: str = "ngspice") -> subprocess.Popen:
+    """Start ngspice on FOLDER/NAME.sp. Its notes on stderr go to NAME.err, because they
+    would otherwise land in the middle of the figures it prints."""
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        try:
+            return subprocess.Popen([program, "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
+                                    env=ngspice_environment(folder, error=error))
+        except OSError as failure:
+            raise error(f"cannot start {program}: {failure}") from None
+
+
+def finish_batch(process: subprocess.Popen, folder: Path, name: str, error: type[Exception] = SimulationError,
+                 also: re.Pattern | None = None) -> list[str]:
+    """The lines ngspice printed, once it has exited cleanly with no error text on either stream."""
+    code = process.wait()
+    lines = (folder / f"{name}.log").read_text().splitlines()
+    everything = lines + (folder / f"{name}.err").read_text().splitlines()
+    errors = errors_in(everything) + ([line.strip() for line in everything if also.search(line)] if also else [])
+    if code != 0 or errors:
+        raise error(f"{name} failed ({'; '.join(errors[:3]) or f'exit {code}'}); see {folder / name}.log")
+    return lines
+
+
+def run_batch(folder: Path, name: str, error: type[Exception] = SimulationError, also: re.Pattern | None = None,
+              program: str = "ngspice") -> list[str]:
+    return finish_batch(start_batch(folder, name, error, program), folder, name, error, also)
+
+
 def figures(lines: list[str], required: list[str], task: str) -> dict[str, float]:
     """The NAME = VALUE lines a deck prints, each required one present once and a number."""
     found: dict[str, list[str]] = {}
@@ -266,17 +295,6 @@ class Setup:
         for path in (self.header, self.netlist, deck):
             if not Path(path).is_file():
                 raise SimulationError(f"{path} is missing")
-        run_deck = self.folder / f"{name}.sp"
-        run_deck.write_text(compose(deck, self.header, self.netlist, replacements, self.libraries))
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            try:
-                result = subprocess.run([program, "-b", run_deck.name], cwd=self.folder, stdout=output,
-                                        stderr=subprocess.STDOUT, env=ngspice_environment(self.folder))
-            except OSError as error:
-                raise SimulationError(f"cannot start {program}: {error}") from None
-        lines = log.read_text().splitlines()
-        errors = errors_in(lines) + [line.strip() for line in lines if MEASURE_FAILURE.search(line)]
-        if result.returncode != 0 or errors:
-            raise SimulationError(f"{name} failed ({'; '.join(errors[:3]) or f'exit {result.returncode}'}); see {log}")
+        (self.folder / f"{name}.sp").write_text(compose(deck, self.header, self.netlist, replacements, self.libraries))
+        lines = run_batch(self.folder, name, also=MEASURE_FAILURE, program=program)
         return figures(lines, required, name)

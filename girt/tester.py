@@ -123,6 +123,37 @@ def find_code(comparator: Comparator) -> Bracket:
 
 # Threshold of one code
 
+@dataclass
+class _Interval:
+    """Where one code's threshold lies, with the code deciding low at low and high at high."""
+    code: int
+    low: float
+    high: float
+
+    @property
+    def width(self) -> float:
+        return self.high - self.low
+
+    @property
+    def middle(self) -> float:
+        return (self.low + self.high) / 2
+
+    @property
+    def nearest(self) -> float:
+        return 0.0 if self.low <= 0 <= self.high else min(abs(self.low), abs(self.high))
+
+    @property
+    def farthest(self) -> float:
+        return max(abs(self.low), abs(self.high))
+
+    def bisect(self, comparator: Comparator) -> None:
+        middle = self.middle
+        if _decide(comparator, self.code, middle):
+            self.high = middle
+        else:
+            self.low = middle
+
+
 def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width: float = START_HALF_WIDTH,
               resolution: float = RESOLUTION, limit: float = INPUT_LIMIT, at_start: bool | None = None) -> float:
     """Input-referred threshold of one code (volts), by bisection on vin.
@@ -133,22 +164,23 @@ def threshold(comparator: Comparator, code: int, start: float = 0.0, half_width:
     if not (half_width > 0 and resolution > 0 and abs(start) < limit):
         raise TesterError(f"bad threshold search: start {start}, half width {half_width}, resolution {resolution}, limit {limit}")
 
+    interval = _bracket(comparator, code, start, half_width, limit, at_start)
+    while interval.width > resolution:
+        interval.bisect(comparator)
+    return interval.middle
+
+
+def _bracket(comparator: Comparator, code: int, start: float, half_width: float, limit: float,
+             at_start: bool | None) -> _Interval:
+    """An interval with the code deciding low at one end and high at the other, on both sides of start
+    or, with the decision at start known, on the side it points to."""
     if at_start is None:
         low, high, at_low, at_high = _bracket_both_sides(comparator, code, start, half_width, limit)
     else:
         low, high, at_low, at_high = _bracket_one_side(comparator, code, start, at_start, half_width, limit)
-
     if at_low and not at_high:
         raise _inverted(code, low, high)
-
-    # Bisect
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if _decide(comparator, code, middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return _Interval(code, low, high)
 
 
 def _inverted(code: int, low: float, high: float) -> ThresholdError:
@@ -216,37 +248,6 @@ def threshold_from_zero(comparator: Comparator, code: int) -> float:
 
 # Whole trim
 
-@dataclass
-class _Interval:
-    """Where one code's threshold lies, with the code deciding low at low and high at high."""
-    code: int
-    low: float
-    high: float
-
-    @property
-    def width(self) -> float:
-        return self.high - self.low
-
-    @property
-    def middle(self) -> float:
-        return (self.low + self.high) / 2
-
-    @property
-    def nearest(self) -> float:
-        return 0.0 if self.low <= 0 <= self.high else min(abs(self.low), abs(self.high))
-
-    @property
-    def farthest(self) -> float:
-        return max(abs(self.low), abs(self.high))
-
-    def bisect(self, comparator: Comparator) -> None:
-        middle = self.middle
-        if _decide(comparator, self.code, middle):
-            self.high = middle
-        else:
-            self.low = middle
-
-
 def trim(comparator: Comparator) -> TrimResult:
     """The code search, then the thresholds of both codes, bisected in turn until the better one is known.
 
@@ -256,12 +257,8 @@ def trim(comparator: Comparator) -> TrimResult:
     """
     counter = CountingComparator(comparator)
     bracket = find_code(counter)
-    intervals = []
-    for code, decision in ((bracket.high_code, True), (bracket.low_code, False)):
-        low, high, at_low, at_high = _bracket_one_side(counter, code, 0.0, decision, START_HALF_WIDTH, INPUT_LIMIT)
-        if at_low and not at_high:
-            raise _inverted(code, low, high)
-        intervals.append(_Interval(code, low, high))
+    intervals = [_bracket(counter, code, 0.0, START_HALF_WIDTH, INPUT_LIMIT, decision)
+                 for code, decision in ((bracket.high_code, True), (bracket.low_code, False))]
 
     first, second = intervals
     while True:
@@ -354,7 +351,6 @@ class NgspiceComparator:
 
     def start(self) -> None:
         self.folder.mkdir(parents=True, exist_ok=True)
-        ngspice_environment(self.folder, self.session.require_spiceinit)
         self.session.start(self.write_deck())
         saved = ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
         self.session.ask(["option noinit", f"save {' '.join(saved)}", *self.stop_commands()], "saving the outputs")

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +18,10 @@ FRAME_BITS = 7
 # test rises at 4 ns, so the first frame has shifted out by about 150 ns. Steps of up to 50 ps
 # are enough at a 4 mV input, and halve the time of the 10 ps steps that the decisions need.
 TRAN = "tran 50p 156n"
+
+
+# d_cosim reports a library it cannot load and goes on without it
+LOAD_FAILURE = re.compile(r"failed to load simulation binary")
 
 
 class FrameError(Exception):
@@ -114,14 +118,8 @@ def write_deck(setup: tester.Setup, code: int, vin: float, name: str) -> Path:
 
 
 def count(setup: tester.Setup, code: int, vin: float, name: str) -> int:
-    deck = write_deck(setup, code, vin, name)
-    log = setup.folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=spice.ngspice_environment(setup.folder))
-    text = log.read_text()
-    if result.returncode != 0 or "failed to load simulation binary" in text or spice.ERROR_PATTERN.search(text):
-        raise FrameError(f"ngspice failed on {deck}; see {log}")
+    write_deck(setup, code, vin, name)
+    spice.run_batch(setup.folder, name, FrameError, also=LOAD_FAILURE)
     rows = read_columns(setup.folder / f"{name}.dat", 3)
     times, clock, tout, tvalid = (list(column) for column in zip(*rows))
     frames = decode_frames(times, clock, tout, tvalid, setup.vdd)
