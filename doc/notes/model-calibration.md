@@ -4,7 +4,7 @@ The model takes V_trip from a regeneration run at a small input, carrying x - y 
 
 ## Cause
 
-The regeneration run, like the delay bench, strobes after a -2 mV decision, and that decision shifts the next threshold (doc/notes/noise-transient.md). The model only takes out the static offset at mid code, so it overrates the input above the threshold at 1 mV, and the log of 2 mV over 1 mV is most sensitive to that error. At ss_hot the run's x - y at t_0 put the shift near 0.4 mV.
+The regeneration run, like the delay bench, strobes after a -2 mV decision, and that decision shifts the next threshold (doc/notes/noise-transient.md). The model only takes out the static offset at mid code, so it overrates the input above the threshold at 1 mV, and the log of 2 mV over 1 mV is most sensitive to that error. At ss_hot the run's x - y at t_0 put the shift near 0.3 mV.
 
 An estimate of the shift from x - y at t_0 over A_t helped at ss_hot but gave a negative shift at ff on the extracted core and an impossible one at ss_hot on the schematic, so it was dropped.
 
