@@ -51,7 +51,7 @@ Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: ze
 
 The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound follows it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md).
 
-The clean-clone run of `.ci/run` took 18 minutes 37 seconds of wall time on eight cores and 112 minutes of CPU (`/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running), against a budget of 100 core-minutes, down from 247 before. The tester rows still dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches and 5 test-mode trims make about 5,500 decisions, and a decision on the merged extracted core costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest), against 1.1 s on Magic's own netlist. The decision deck itself is unchanged, so the tester decides exactly as before. What remains pending is in signoff/pending.
+The last clean-clone run of `.ci/run` (a clone beside ../shared, `/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running) took 16 minutes 27 seconds of wall time on eight cores and 98 minutes of CPU, against a budget of 100 core-minutes. The run before it, of the same benches and searches, took 18 minutes 37 seconds and 112 minutes, so the budget is met with no margin and the machine's state moves the figure by about 14 %. The tester rows dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches and 5 test-mode trims make about 5,500 decisions, and a decision on the merged extracted core costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest), against 1.1 s on Magic's own netlist. The decision deck itself is unchanged, so the tester decides exactly as before (doc/notes/ci-cpu-budget.md).
 
 ## Layout
 
