@@ -26,4 +26,7 @@ xloadn2 loadn2 outn vdd vdd 0 sg13g2_nand2_1
 cwirep outp 0 10f
 cwiren outn 0 10f
 
+* the test logic's input buffer on dec, as the flow places it
+xloadt dec_buffer outp vdd 0 sg13g2_buf_8
+
 .option method=gear reltol=1e-4

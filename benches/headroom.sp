@@ -13,6 +13,12 @@ vswitch_gate switch_gate 0 0.6
 vswitch_source switch_source 0 0
 xswitch_replica switch_drain switch_gate switch_source 0 sg13_lv_nmos w=14u l=0.4u ng=2
 
+* replica of one output-buffer inverter with its foot on, as while clk is low
+vinverter_in inverter_in 0 0.6
+xinverter_p inverter_out inverter_in vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinverter_n inverter_out inverter_in inverter_foot 0 sg13_lv_nmos w=0.7u l=0.13u
+xinverter_foot inverter_foot vdd 0 0 sg13_lv_nmos w=2u l=0.13u
+
 .control
 op
 let supply = v(vdd)
@@ -56,5 +62,12 @@ meas dc switch_gate_v when switch_current=3.5e-6
 let switch_vgs = switch_gate_v - $balance
 let switch_overdrive_mv = 1e3 * ($supply - $balance - switch_vgs)
 echo "switch_overdrive_mv = $&switch_overdrive_mv"
+
+* trip point of the buffer's inverters against the reset level of x and y
+dc vinverter_in 0 $supply 1m
+let half_supply = 0.5 * $supply
+meas dc inverter_trip_v when v(inverter_out)=half_supply
+let buffer_trip_margin_mv = 1e3 * (inverter_trip_v - $balance)
+echo "buffer_trip_margin_mv = $&buffer_trip_margin_mv"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's process specification and mismatch model, and each finding below was fixed in the plan. A second reading of the plan added rows 11 to 13. The first cut of the whole comparator was then reviewed on a clean-clone run and outside CI, and rows 14 to 25 come from that review and from one more reading of the changed plan. The last column names the bench or run here that covers each case, and *open* marks what the first cut of the comparator does not cover yet. Figures are from the schematic, made by ``signoff sim signoff/girt.toml BENCH --corner C`` or by ``signoff run signoff/girt.toml``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand against the kit's process specification and mismatch model, and each finding below was fixed in the plan. A second reading of the plan added rows 11 to 13. The first cut of the whole comparator was then reviewed on a clean-clone run and outside CI, and rows 14 to 25 come from that review and from one more reading of the changed plan. Rows 26 to 38 come from a review of the corners, the drawn core and the model, with trial runs of a gain-4 preamplifier on the schematic and a run that held one node pair at a time to find where the memory lives. The last column names the bench or run here that covers each case, and *open* marks what the first cut of the comparator does not cover yet. Figures are from the schematic, made by ``signoff sim signoff/girt.toml BENCH --corner C`` or by ``signoff run signoff/girt.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,68 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - No PMOS half, and func with a 0.7 ns reset at the skews as well.
      - doc/crossings.md, which runs func and reset_margin at the four skews.
+   * - 26
+     - Every corner. The preamplifier gain is 1.87 to 2.54 against a gain near four, so the latch's noise is referred through little more than half the gain and noise reads 0.51 mV at ss_hot on the extracted core. At a gain of four the off side's diode turns off in a 125 mV overdrive and its node slews.
+     - high
+     - A switch between pp and pn pulsed at each rising clk edge, with the gain from more bleed current or a narrow PMOS cross pair beside the diodes.
+     - *open*: preamp_gain and noise at every corner, with func and the crossings.
+   * - 27
+     - tt and the fast corners, in both gain-4 trials. A pulse from three minimum inverters ended with 13 to 76 mV still at pp − pn after a −125 mV overdrive, so the threshold after −125 mV sat 0.78 to 2.0 mV from the one after +125 mV, and reset_margin read 7 of 8 at one to five corners.
+     - high
+     - The equaliser must finish at every corner, with a delay element that tracks less than a gate delay.
+     - *open*: memory, reset_margin and power.
+   * - 28
+     - Every corner, consecutive strobes. The threshold after a −4 mV strobe sat 0.47 to 0.66 mV above the one after +4 mV, and 1.05 to 1.16 mV apart after ±125 mV strobes. The tester strobes from rest, so no trim row saw it.
+     - high
+     - A memory row of the project's own, the spread of the thresholds from rest and after ±4 mV and ±125 mV presets, at most 0.4 mV at every corner.
+     - memory at every corner (girt/memory.py, tests/test_memory.py). It stays pending until the preamplifier's recovery is mended.
+   * - 29
+     - ss_hot. The delay at 2 mV is 0.88 ns on the extracted core, and a little off the benches' own conditions it reached 1.01 to 1.09 ns.
+     - medium
+     - Delay at 2 mV at most 0.85 ns at every corner on the extracted core, as a row of the project's own.
+     - delay_margin at every corner, pending where it misses.
+   * - 30
+     - The flow puts an sg13g2_buf_8 on the test logic's dec input, about 8.6 fF more on outp than the benches' loads.
+     - low
+     - The harness loads outp with that buffer.
+     - func, delay and every bench built on the harness.
+   * - 31
+     - make pex ended with the delay bench alone.
+     - low
+     - make pex ends with func, delay and noise at tt on the extracted core.
+     - make pex.
+   * - 32
+     - The output buffer's latch is two NOR gates, where the documents called it a NAND latch.
+     - low
+     - The documents name the NOR latch.
+     - Reading of README, the datasheet and netlist/girt_outbuf.sp.
+   * - 33
+     - tt, every cycle. The equaliser's gates, drivers and delay switch about 0.11 to 0.13 pF, 80 to 95 µW, which takes the landed 1.52 mW to 1.60 to 1.62 mW. At 1.08 V pp sits near 0.35 to 0.5 V, where a PMOS switch half has little gate drive.
+     - high
+     - Size the switch from the equalising time constant it needs, NMOS first, feed a starved delay from vbn, and close the current budget with numbers before sizing.
+     - *open*: power.
+   * - 34
+     - Every corner, worst at ss_hot. At a gain of four τ_pre is 0.27 to 0.31 ns, so only 90 to 94 % of the gain is there at the strobe after a pulse, while the noise bench reads its gains fully settled.
+     - high
+     - A settled-fraction row of the project's own, at least 0.95 at every corner with the 0.95 ns reset, and a capacitance budget at pp and pn.
+     - preamp_settling at every corner (benches/settling.sp, which also prints the capacitance at pp and pn and τ_pre), pending where it misses.
+   * - 35
+     - tt and ss_hot. The ±4 mV part of the memory cannot live on pp − pn, which forgets a 4 mV preset within a reset, and a spread of the four preset thresholds misses the threshold from rest that the tester trims.
+     - high
+     - Find where the memory lives before sizing the fix, and add the threshold from rest to the spread.
+     - doc/notes/output-buffer-memory.md, and memory, which includes the threshold from rest.
+   * - 36
+     - ss_hot. A strobe not resolved when clk rises leaves the last decision on outp, a hysteresis of about ±v_meta (0.57 mV) at the output that the memory row, read at x − y, does not see.
+     - medium
+     - The delay and error-probability rows hold it, with 0.75 ns at ss_hot as the aim.
+     - delay_margin and error_probability, and the datasheet's known limits.
+   * - 37
+     - tt, offset. The sign-off runs every row on the extracted core, while the specification names the schematic for the offset rows. The schematic read 4.90 mV over the sign-off's 40 seeds and 5.29 mV over seeds 7 to 46 in make corners SEED=7.
+     - medium
+     - A row of the project's own, offset_sigma_schematic at most 5 mV at tt over 40 seeds on the schematic netlists, with 4 mV as the design aim.
+     - offset_sigma_schematic (girt/offsets.py, tests/test_offsets.py) and make corners SEED=7, which now draw the seeds alike.
+   * - 38
+     - tt and ss_hot, consecutive strobes. The memory lived mostly in the output buffer. Each clk-gated PMOS stack left its middle node floating while clk was high and kicked the last decision back onto x and y when clk fell, and at tt the skewed inverters rested at their trip point and kept 80 mV of the history.
+     - high
+     - No floating node in the clock gate and the inverters' trip point at least 80 mV above the reset level of x and y, as a row of the project's own. The equaliser takes the preamplifier's part.
+     - memory and buffer_trip_margin at every corner, with doc/notes/output-buffer-memory.md. The trip margin misses at tt and the fast corners, see doc/notes/buffer-trip-point.md.

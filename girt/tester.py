@@ -352,8 +352,10 @@ class NgspiceComparator:
     def start(self) -> None:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.session.start(self.write_deck())
-        saved = ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
-        self.session.ask(["option noinit", f"save {' '.join(saved)}", *self.stop_commands()], "saving the outputs")
+        self.session.ask(["option noinit", f"save {' '.join(self.saved_nodes())}", *self.stop_commands()], "saving the outputs")
+
+    def saved_nodes(self) -> list[str]:
+        return ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
 
     def stop_commands(self) -> list[str]:
         """Breakpoints that pause the transient once the decision is final; the next tran starts afresh.
@@ -371,20 +373,29 @@ class NgspiceComparator:
         return [f"stop {strobed} when v(outp) gt {high:.12g} when v(outn) lt {low:.12g} when v({SPLIT_NODE}) gt {split:.12g}",
                 f"stop {strobed} when v(outn) gt {high:.12g} when v(outp) lt {low:.12g} when v({SPLIT_NODE}) lt {-split:.12g}"]
 
-    def decide(self, code: int, vin: float) -> bool:
+    def source_commands(self, code: int, vin: float) -> list[str]:
         if not 0 <= code <= LAST_CODE:
             raise TesterError(f"trim code {code} is outside 0 to {LAST_CODE}")
         commands = [f"alter vinp dc={COMMON_MODE + vin / 2:.12g}", f"alter vinn dc={COMMON_MODE - vin / 2:.12g}"]
-        commands += [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0:.12g}" for bit in range(BITS)]
-        commands += [self.tran, "let girt_outp = v(outp)[length(time) - 1]", "let girt_outn = v(outn)[length(time) - 1]",
-                     "print girt_outp", "print girt_outn", "destroy all"]
-        # The CPU time of one decision is read from /proc/PID/stat around the reply,
-        # so the model load at start-up is left out.
+        return commands + [f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0:.12g}" for bit in range(BITS)]
+
+    def timed(self, commands: list[str], task: str) -> list[str]:
+        """One decision's reply, counted, with its CPU time.
+
+        The CPU time is read from /proc/PID/stat around the reply, so the model load at start-up is left out.
+        """
         pid = self.session.pid
         before = spice.cpu_seconds(pid, SimulationError)
-        reply = self.session.ask(commands, f"the decision at code {code}, vin {vin * 1e3:.4f} mV")
+        reply = self.session.ask(commands, task)
         self.cpu_seconds += spice.cpu_seconds(pid, SimulationError) - before
         self.decisions += 1
+        return reply
+
+    def decide(self, code: int, vin: float) -> bool:
+        commands = self.source_commands(code, vin)
+        commands += [self.tran, "let girt_outp = v(outp)[length(time) - 1]", "let girt_outn = v(outn)[length(time) - 1]",
+                     "print girt_outp", "print girt_outn", "destroy all"]
+        reply = self.timed(commands, f"the decision at code {code}, vin {vin * 1e3:.4f} mV")
 
         levels = {}
         for line in reply:

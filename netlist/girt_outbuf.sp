@@ -1,24 +1,33 @@
-* girt_outbuf: skewed inverters gated by clk into a NOR set-reset latch
+* girt_outbuf: clocked skewed gates and inverters into a NOR set-reset latch
 .subckt girt_outbuf inp inn clk outp outn vdd vss
 
-* skewed inverters, trip point well above the balance point
-XMpa lowp inp vdd vdd sg13_lv_pmos w=4u l=0.13u           ; strong pull-up against the long NMOS
-XMna lowp inp vss vss sg13_lv_nmos w=1u l=0.5u            ; long NMOS puts the trip near 0.7 VDD
-XMpb lown inn vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMnb lown inn vss vss sg13_lv_nmos w=1u l=0.5u
+* local clk inverted, one a side
+XMps1 sa clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMns1 sa clk vss vss sg13_lv_nmos w=1u l=0.13u
+XMpr1 ra clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMnr1 ra clk vss vss sg13_lv_nmos w=1u l=0.13u
 
-* clock gates, set and reset only while clk is low
-XMps1 sa clk vdd vdd sg13_lv_pmos w=6u l=0.13u            ; series PMOS, twice the NMOS strength each
-XMps2 set lowp sa vdd sg13_lv_pmos w=6u l=0.13u
-XMns1 set clk vss vss sg13_lv_nmos w=1u l=0.13u
+* skewed NAND of x and clk inverted, trip point above the balance point
+* While clk is high the foot is off and the small PMOS holds lowp at vdd, so it rests there through
+* the reset whatever the trip point. A gate resting near its trip point amplifies what is left of the
+* last decision and kicks it back onto x at the strobe. lowp can only fall while clk is low.
+XMpa lowp inp vdd vdd sg13_lv_pmos w=4u l=0.13u           ; strong pull-up against the short NMOS
+XMka lowp sa vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMna lowp inp footp vss sg13_lv_nmos w=0.7u l=0.13u       ; short L has the highest VT, so the highest trip point for its speed
+XMfa footp sa vss vss sg13_lv_nmos w=2u l=0.13u           ; wide, so the stack is little slower
+XMpb lown inn vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMkb lown ra vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMnb lown inn footn vss sg13_lv_nmos w=0.7u l=0.13u
+XMfb footn ra vss vss sg13_lv_nmos w=2u l=0.13u
+
+* set and reset, high only while clk is low
+XMps2 set lowp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMns2 set lowp vss vss sg13_lv_nmos w=1u l=0.13u
-XMpr1 ra clk vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMpr2 reset lown ra vdd sg13_lv_pmos w=6u l=0.13u
-XMnr1 reset clk vss vss sg13_lv_nmos w=1u l=0.13u
+XMpr2 reset lown vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMnr2 reset lown vss vss sg13_lv_nmos w=1u l=0.13u
 
 * NOR latch, outp = NOR(reset, outn), outn = NOR(set, outp)
-XMq1 qa reset vdd vdd sg13_lv_pmos w=6u l=0.13u           ; sized for two NAND2 inputs and 10 fF of wire
+XMq1 qa reset vdd vdd sg13_lv_pmos w=6u l=0.13u           ; sized for two NAND2 inputs, the test logic's buffer and 10 fF of wire
 XMq2 outp outn qa vdd sg13_lv_pmos w=6u l=0.13u
 XMq3 outp reset vss vss sg13_lv_nmos w=2u l=0.13u
 XMq4 outp outn vss vss sg13_lv_nmos w=2u l=0.13u

@@ -214,6 +214,29 @@ def test_headroom_margins(tmp_path):
     assert 100 < figures["cross_pair_off_mv"] < 400
     assert 50 < figures["switch_overdrive_mv"] < 400
 
+    # the stand-in latch balances at 0.5 V, so the margin is the replica inverter's trip point less 0.5 V
+    assert figures["buffer_trip_margin_mv"] == pytest.approx(1e3 * figures["inverter_trip_v"] - 500, abs=0.01)
+    assert 0.6 < figures["inverter_trip_v"] < 0.75
+
+
+def devices(text, names):
+    """Kind, width and length of each named device line of a netlist."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in names:
+            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+            found[fields[0].lower()] = (fields[5], sizes["w"], sizes["l"])
+    return found
+
+
+def test_headroom_inverter_replica_matches_the_output_buffer():
+    buffer = devices((ROOT / "netlist" / "girt_outbuf.sp").read_text(), {"xmpa", "xmna", "xmfa"})
+    replica = devices((ROOT / "benches" / "headroom.sp").read_text(), {"xinverter_p", "xinverter_n", "xinverter_foot"})
+    assert replica["xinverter_p"] == buffer["xmpa"]
+    assert replica["xinverter_n"] == buffer["xmna"]
+    assert replica["xinverter_foot"] == buffer["xmfa"]
+
 
 @pytest.mark.parametrize("fake, correct", [({}, 8), (dict(fake_sign=0), 0), (dict(fake_offset=3e-3), 4)])
 def test_reset_margin_counts_correct_strobes(tmp_path, fake, correct):

@@ -1,6 +1,7 @@
 * Stand-ins for the five leaf blocks with answers known in closed form, for testing the benches'
 * measurements. They are behavioural and noiseless except where a test sets fake_noise_r.
-* The including deck sets every fake_ parameter.
+* The including deck sets every fake_ parameter. Those given a default here take the last .param,
+* so a deck sets them after its include.
 
 * 20 uA in, a known resistor to the supply for the power figure
 .subckt girt_bias ibias vbn vbp vdd vss
@@ -10,11 +11,15 @@ rvbp vbp vdd 1meg
 rload vdd vss {fake_supply_r}
 .ends
 
-* Norton stage, pp - pn = fake_gm * fake_load_r * (inp - inn - fake_offset), tail held at 0.15 V
+* Norton stage, pp - pn = fake_gm * fake_load_r * (inp - inn - fake_offset), tail held at 0.15 V,
+* with fake_preamp_cp and fake_preamp_cn from each output to vss
+.param fake_preamp_cp=0 fake_preamp_cn=0
 .subckt girt_preamp inp inn outp outn vbn vbp vdd vss
 vcommon common vss 0.45
 rp outp common {fake_load_r} noisy=0
 rn outn common {fake_load_r} noisy=0
+cp outp vss {fake_preamp_cp}
+cn outn vss {fake_preamp_cn}
 gp common outp inp inn {fake_gm / 2}
 gn outn common inp inn {fake_gm / 2}
 boffsetp common outp i = -{fake_gm / 2 * fake_offset}
@@ -76,7 +81,11 @@ ep outp vss slowp vss 1
 en outn vss slown vss 1
 .ends
 
-* the encoder load cell, as a capacitor
+* the encoder and test-logic load cells, as capacitors
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 ca A VSS 2f
+.ends
+
+.subckt sg13g2_buf_8 X A VDD VSS
+ca A VSS 8f
 .ends
