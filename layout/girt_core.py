@@ -33,17 +33,21 @@ xlat.XMn2    nmos   4     0.13  1   y      x      ltail
 xlat.XMp1    pmos   28    0.13  4   x      y      vdd
 xlat.XMp2    pmos   28    0.13  4   y      x      vdd
 xlat.XMsw    nmos   48    0.4   8   x      clk    y
+xbuf.XMps1   pmos   2     0.13  1   sa     clk    vdd
+xbuf.XMns1   nmos   1     0.13  1   sa     clk    vss
+xbuf.XMpr1   pmos   2     0.13  1   ra     clk    vdd
+xbuf.XMnr1   nmos   1     0.13  1   ra     clk    vss
 xbuf.XMpa    pmos   4     0.13  1   lowp   x      vdd
-xbuf.XMna    nmos   1     0.5   1   lowp   x      vss
+xbuf.XMka    pmos   0.5   0.13  1   lowp   sa     vdd
+xbuf.XMna    nmos   0.7   0.13  1   lowp   x      footp
+xbuf.XMfa    nmos   2     0.13  1   footp  sa     vss
 xbuf.XMpb    pmos   4     0.13  1   lown   y      vdd
-xbuf.XMnb    nmos   1     0.5   1   lown   y      vss
-xbuf.XMps1   pmos   6     0.13  1   sa     clk    vdd
-xbuf.XMps2   pmos   6     0.13  1   set    lowp   sa
-xbuf.XMns1   nmos   1     0.13  1   set    clk    vss
+xbuf.XMkb    pmos   0.5   0.13  1   lown   ra     vdd
+xbuf.XMnb    nmos   0.7   0.13  1   lown   y      footn
+xbuf.XMfb    nmos   2     0.13  1   footn  ra     vss
+xbuf.XMps2   pmos   3     0.13  1   set    lowp   vdd
 xbuf.XMns2   nmos   1     0.13  1   set    lowp   vss
-xbuf.XMpr1   pmos   6     0.13  1   ra     clk    vdd
-xbuf.XMpr2   pmos   6     0.13  1   reset  lown   ra
-xbuf.XMnr1   nmos   1     0.13  1   reset  clk    vss
+xbuf.XMpr2   pmos   3     0.13  1   reset  lown   vdd
 xbuf.XMnr2   nmos   1     0.13  1   reset  lown   vss
 xbuf.XMq1    pmos   6     0.13  1   qa     reset  vdd
 xbuf.XMq2    pmos   6     0.13  1   outp   outn   qa
@@ -69,10 +73,14 @@ DEV = {f[0]: (f[1], float(f[2]), float(f[3]), int(f[4]), *f[5:8])
 # its rows' "axis" to be 1.2 um or more).
 # Stubs of different nets that meet are refused; rows that feed one channel from both sides keep their
 # stubs apart by the "axis" of one of them, by "like", or by being two parts of one device.
-OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns1+xbuf.XMns2", "xbuf.XMna"],
-            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr1+xbuf.XMnr2", "xbuf.XMnb"])
-OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps1+xbuf.XMps2", "xbuf.XMpa"],
-            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr1+xbuf.XMpr2", "xbuf.XMpb"])
+# A stack takes like fingers only, so each NAND's series pair is drawn as two devices joined on a foot track,
+# and every inverter of the buffer has its NMOS under its PMOS. The set and reset inverters sit between the
+# latch and the NANDs, because lowp and set are the slowest nodes of the path. The other orders we drew were
+# up to 30 ps slower at ss_hot.
+OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns2", "xbuf.XMna", "xbuf.XMfa", "xbuf.XMns1"],
+            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr2", "xbuf.XMnb", "xbuf.XMfb", "xbuf.XMnr1"])
+OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps2", "xbuf.XMpa", "xbuf.XMka", "xbuf.XMps1"],
+            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr2", "xbuf.XMpb", "xbuf.XMkb", "xbuf.XMpr1"])
 PLAN = [
     ("rail", "vss"),
     ("row", dict(centre=["xlat.XMt:0/2"])),                       # latch tail
@@ -95,7 +103,7 @@ PLAN = [
     ("ch5", ["ltail", ("fn", "fp"), ("x", "y"), "vss", ("y", "x"), "clk"]),
     ("rail", "vss"),
     ("row", dict(OB_N, like=OB_P)),                               # output buffer
-    ("ch7", [("x", "y"), ("set", "reset"), ("lowp", "lown"), "outn", "clk", "outp"]),
+    ("ch7", [("x", "y"), ("footp", "footn"), ("set", "reset"), ("lowp", "lown"), ("sa", "ra"), "outn", "clk", "outp"]),
     ("row", dict(OB_P, like=OB_N, flip=True)),
     ("rail", "vdd"),
 ]
@@ -163,9 +171,11 @@ def mos(name, kind, wf, l, cols, gates, heads, stubs):
     centre = (colx[0] + colx[-1]) / 2
     snap = lambda v: round(v / GRID) * GRID
     # Source and drain: one Metal2 strap a net, spread over the finger's height, a Via1 on each column. A stack's
-    # inner node, one column with no stub, needs none.
+    # inner node, one column with no stub, needs none. The straps keep 0.48 um apart for Metal2's spacing, so on
+    # a narrow finger they reach past the diffusion.
     nets = [net for net in dict.fromkeys(cols) if cols.count(net) > 1 or net in dict(stubs)]
-    strap_y = {net: snap(wf * (k + 0.5) / len(nets)) for k, net in enumerate(nets)}
+    pitch = max(wf / len(nets), 0.48)
+    strap_y = {net: snap(wf / 2 + (k - (len(nets) - 1) / 2) * pitch) for k, net in enumerate(nets)}
     for net in nets:
         xs = [x for x, n in zip(colx, cols) if n == net] + [centre + dx for n, dx in stubs if n == net]
         y, grow = strap_y[net], max(0.145, (0.65 - max(xs) + min(xs)) / 2)   # at least 0.15 um2 of Metal2
@@ -175,8 +185,10 @@ def mos(name, kind, wf, l, cols, gates, heads, stubs):
                 rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 rect(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
     # Gates: a poly head with a contact beyond the active area, the heads of one net joined by a Metal1 bar.
-    # A second gate net on the same side has its heads and bar one level further out.
-    bar_y = lambda net: (wf + 0.33 + 0.5 * heads[net][1]) if heads[net][0] == "top" else -0.33 - 0.5 * heads[net][1]
+    # A second gate net on the same side has its heads and bar one level further out. Over a narrow finger the
+    # top bar is raised to keep its Metal2 pads 0.21 um from the highest strap.
+    rise = max(0.33, max(strap_y.values()) + 0.55 - wf)
+    bar_y = lambda net: (wf + rise + 0.5 * heads[net][1]) if heads[net][0] == "top" else -0.33 - 0.5 * heads[net][1]
     for x, net in zip(gatex, gates):
         y = bar_y(net) if net in heads else -0.33
         rect(cell, "GatPoly", x - max(l, 0.30) / 2, y - 0.15, x + max(l, 0.30) / 2, y + 0.15)
