@@ -10,7 +10,7 @@ from pathlib import Path
 
 # settings
 SETTINGS = {
-    "DEC_MIN_NS": 0.13,  # fastest strobe to outp, ff_cold at 150 mV on the extracted core
+    "DEC_MIN_NS": 0.13,  # under the fastest strobe to outp, 0.155 ns (outp falling, ff_cold, 150 mV, extracted core)
     "DEC_MAX_NS": 1.0,   # slowest strobe to outp
 }
 

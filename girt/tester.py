@@ -354,8 +354,23 @@ class NgspiceComparator:
         self.session.start(self.write_deck())
         # Newton's first attempt at the operating point fails on the SR latch, so go straight to gmin stepping,
         # which finds the same point in 40 % fewer iterations.
-        self.session.ask(["option noinit", "option noopiter", f"save {' '.join(self.saved_nodes())}", *self.stop_commands()],
-                         "saving the outputs")
+        self.session.ask(["option noinit", "option noopiter", *self.start_commands(), f"save {' '.join(self.saved_nodes())}",
+                          *self.stop_commands()], "saving the outputs")
+
+    def start_commands(self) -> list[str]:
+        """One operating point whose levels become the fragment's nodesets, so that every decision's operating
+        point converges from them in about 40 Newton iterations instead of some 160 of gmin stepping.
+
+        It is the same point to about 1e-10 V, so the decisions are the same. The reset that takes the
+        nodesets in re-reads the deck, which costs about three decisions' operating points.
+        """
+        starts = nodeset_starts(self.fragment)
+        if not starts:
+            return []
+        commands = ["op"]
+        for node, parameter in starts:
+            commands += [f"let girt_start = v({node})", f"alterparam {parameter} = $&girt_start"]
+        return commands + ["reset"]
 
     def saved_nodes(self) -> list[str]:
         return ["outp", "outn", "clk", SPLIT_NODE] if self.early_stop else ["outp", "outn"]
@@ -469,6 +484,26 @@ def splits_decision(fragment: Path) -> bool:
     except OSError:
         return False
     return re.search(rf"(?im)^\s*e\w*\s+{SPLIT_NODE}\s+0\s", text) is not None
+
+
+_NODESET_START = re.compile(r"v\(([^)\s]+)\)\s*=\s*\{(girt_start_\w+)\}")
+
+
+def nodeset_starts(fragment: Path) -> list[tuple[str, str]]:
+    """The (node, parameter) pairs of the fragment's .nodeset lines whose values are girt_start_ parameters."""
+    try:
+        lines = fragment.read_text().splitlines()
+    except OSError:
+        return []
+    starts, in_nodeset = [], False
+    for line in lines:
+        if re.match(r"(?i)\s*\.nodeset\b", line):
+            in_nodeset = True
+        elif not line.lstrip().startswith("+"):
+            in_nodeset = False
+        if in_nodeset:
+            starts += _NODESET_START.findall(line)
+    return starts
 
 
 def levels_missing_from(fragment: Path) -> tuple[Path, ...]:

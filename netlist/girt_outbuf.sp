@@ -11,14 +11,18 @@ XMnr1 ra clk vss vss sg13_lv_nmos w=1u l=0.13u
 * While clk is high the foot is off and the small PMOS holds lowp at vdd, so it rests there through
 * the reset whatever the trip point. A gate resting near its trip point amplifies what is left of the
 * last decision and kicks it back onto x at the strobe. lowp can only fall while clk is low.
+* The foot sits at the output and footp is pulled to vss while clk is high. A foot at vss would leave
+* footp charging through the input device in reset, to a level that depends on the last decision.
 XMpa lowp inp vdd vdd sg13_lv_pmos w=4u l=0.13u           ; strong pull-up against the short NMOS
 XMka lowp sa vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMna lowp inp footp vss sg13_lv_nmos w=0.7u l=0.13u       ; short L has the highest VT, so the highest trip point for its speed
-XMfa footp sa vss vss sg13_lv_nmos w=2u l=0.13u           ; wide, so the stack is little slower
+XMfa lowp sa footp vss sg13_lv_nmos w=1.4u l=0.13u        ; twice the input device, so the stack is little slower
+XMna footp inp vss vss sg13_lv_nmos w=0.7u l=0.13u        ; short L has the highest VT, so the highest trip point for its speed
+XMza footp clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpb lown inn vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMkb lown ra vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMnb lown inn footn vss sg13_lv_nmos w=0.7u l=0.13u
-XMfb footn ra vss vss sg13_lv_nmos w=2u l=0.13u
+XMfb lown ra footn vss sg13_lv_nmos w=1.4u l=0.13u
+XMnb footn inn vss vss sg13_lv_nmos w=0.7u l=0.13u
+XMzb footn clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * set and reset, high only while clk is low
 XMps2 set lowp vdd vdd sg13_lv_pmos w=3u l=0.13u

@@ -697,3 +697,23 @@ def test_cli_without_header_exits_nonzero(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert not figures
+
+
+# Nodesets from the session's first operating point
+
+def test_nodeset_starts_follow_continuation_lines(tmp_path):
+    fragment = tmp_path / "fragment.cir"
+    fragment.write_text("* fragment\n.param girt_start_x=0.6 girt_start_outp=0.6\n"
+                        ".nodeset v(xdut.x)={girt_start_x}\n+ v(outp)={girt_start_outp}\n"
+                        ".ic v(other)={girt_start_other}\n")
+    assert tester.nodeset_starts(fragment) == [("xdut.x", "girt_start_x"), ("outp", "girt_start_outp")]
+
+
+def test_start_commands_set_each_nodeset_then_reset(tmp_path):
+    comparator = NgspiceComparator(tmp_path / "header.spice", tmp_path / "cells.spice", fragment=ROOT / "benches" / "decide.cir",
+                                   folder=tmp_path)
+    commands = comparator.start_commands()
+    assert commands[0] == "op" and commands[-1] == "reset"
+    assert "let girt_start = v(xdut.x)" in commands and "alterparam girt_start_x = $&girt_start" in commands
+    assert commands.index("let girt_start = v(outn)") < commands.index("alterparam girt_start_outn = $&girt_start")
+    assert NgspiceComparator(tmp_path / "h", tmp_path / "c", fragment=tmp_path / "missing.cir", folder=tmp_path).start_commands() == []
