@@ -87,11 +87,14 @@ NODES ?= xdut.pp,xdut.pn,xdut.xcore.xlat.fp,xdut.xcore.xlat.fn,xdut.x,xdut.y,xdu
 MEMORY_RUN = build/memory_$(CORNER)/spec/memory/$(CORNER)
 .PHONY: memory-nodes
 memory-nodes:
-	signoff sim $(CONFIG) memory --corner $(CORNER) --schematic --out build/memory_$(CORNER)
+	# signoff sim exits non-zero when the row misses, so the run is checked by the figures it prints
+	signoff sim $(CONFIG) memory --corner $(CORNER) --schematic --out build/memory_$(CORNER) > build/memory_$(CORNER).txt || true
+	cat build/memory_$(CORNER).txt
+	grep -q '^memory $(CORNER): .*spread_mv=' build/memory_$(CORNER).txt
 	mkdir -p build/memory_$(CORNER)/nodes
-	SIGNOFF_HEADER=$(MEMORY_RUN)/header.spice SIGNOFF_NETLIST=$(MEMORY_RUN)/cells.spice \
-	SIGNOFF_DIR=build/memory_$(CORNER)/nodes SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(MEMORY_RUN)/header.spice) \
-	SPICE_USERINIT_DIR=build/memory_$(CORNER)/spice python3 -m girt.memory --nodes $(NODES)
+	SIGNOFF_HEADER=$(CURDIR)/$(MEMORY_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(MEMORY_RUN)/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/memory_$(CORNER)/nodes SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(MEMORY_RUN)/header.spice) \
+	SPICE_USERINIT_DIR=$(CURDIR)/build/memory_$(CORNER)/spice python3 -m girt.memory --nodes $(NODES)
 
 # Transient noise with device noise sources at one corner, fitted with the probit (doc/notes/noise-transient.md)
 .PHONY: noise-check

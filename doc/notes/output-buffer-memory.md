@@ -1,6 +1,6 @@
 # Where the memory lived, and the output buffer that removed its part
 
-The comparator's threshold depended on the decision before it. We located it with the memory bench itself: `python3 -m girt.memory --nodes LIST` finds the five thresholds and then prints the listed nodes at the test strobe's midpoint, each run at its own history's threshold. A node pair that carries the history differs between the histories even though each run sits exactly at its threshold. The runs below are on the schematic at tt and ss_hot, in the header and cells of `signoff sim signoff/girt.toml memory --corner C --schematic`, once with today's netlists and once with netlist/girt_outbuf.sp of commit 34a5fde in their place.
+The comparator's threshold depended on the decision before it. We located it with the memory bench itself: `python3 -m girt.memory --nodes LIST` finds the five thresholds and then prints the listed nodes at the test strobe's midpoint, each run at its own history's threshold. A node pair that carries the history differs between the histories even though each run sits exactly at its threshold. `make memory-nodes CORNER=C` runs it on the schematic in the header and cells of `signoff sim signoff/girt.toml memory --corner C --schematic`. The tables below come from it at tt and ss_hot, once with today's netlists and once with netlist/girt_outbuf.sp of commit 34a5fde in place of today's (and the same harness, with the test logic's buffer on outp).
 
 ## The previous buffer
 
@@ -20,18 +20,22 @@ The node differences are in mV at the strobe. sa − ra swings by half a volt wi
 
 ## The buffer now
 
-Each side has a local inverter of clk (sa, ra) and a skewed NAND of x and sa. While clk is high the NAND's foot is off and a small PMOS on sa holds lowp at vdd, so lowp rests at the supply through the reset at every corner, whatever the trip point, and it can fall only while clk is low. lowp drives an inverter whose output sets the NOR latch. No node of the clock gating floats in either phase.
+Each side has a local inverter of clk (sa, ra) and a skewed NAND of x and sa. While clk is high the NAND's foot is off, a small PMOS on sa holds lowp at vdd, and the node under the foot (footp) is pulled to vss, so lowp rests at the supply through the reset at every corner, whatever the trip point, and it can fall only while clk is low. lowp drives an inverter whose output sets the NOR latch. No node of the clock gating floats in either phase, and none keeps the last decision.
 
-| history | tt threshold, mV | ss_hot threshold, mV | tt pp − pn | tt fp − fn | tt lowp − lown |
-|---|---|---|---|---|---|
-| from rest | 0.539 | 0.555 | 1.0 | 0.9 | −0.1 |
-| after +4 mV | 0.569 | 0.585 | 1.1 | 1.0 | −0.2 |
-| after −4 mV | 0.524 | 0.540 | 0.9 | 0.9 | −0.2 |
-| after +125 mV | 0.409 | 0.325 | 0.7 | 1.0 | −0.2 |
-| after −125 mV | 0.669 | 0.765 | 1.2 | 0.9 | −0.2 |
+| history | tt threshold, mV | ss_hot threshold, mV | tt pp − pn | tt fp − fn | tt lowp − lown | tt footp − footn |
+|---|---|---|---|---|---|---|
+| from rest | 0.539 | 0.555 | 1.0 | 0.9 | −0.2 | −0.1 |
+| after +4 mV | 0.569 | 0.585 | 1.0 | 0.9 | −0.2 | −0.1 |
+| after −4 mV | 0.509 | 0.525 | 1.0 | 0.9 | −0.2 | −0.1 |
+| after +125 mV | 0.409 | 0.325 | 0.8 | 0.9 | −0.2 | 0.0 |
+| after −125 mV | 0.669 | 0.765 | 1.3 | 0.8 | −0.2 | 0.0 |
 
-sa − ra reads 0.0 mV and lowp − lown −0.2 mV in every history at both corners. The ±4 mV memory is −0.045 mV at both (the threshold after −4 mV now lies slightly below the one after +4 mV), which is about what a trial with an ideal switch across lowp and lown in reset left. The buffer's part is gone.
+Every buffer node reads the same in every history at both corners, within 0.1 mV. The ±4 mV memory is −0.060 mV at both (the threshold after −4 mV now lies slightly below the one after +4 mV), about what a trial with an ideal switch across lowp and lown in reset left, so it sits ahead of the buffer. The buffer's part is gone.
+
+## A foot at vss kept the decision
+
+The first drawing of this buffer had the foot at vss and the input device above it. On the schematic its memory was as small as above, but on the extracted core the threshold after −4 mV lay 0.14 to 0.28 mV below the one after +4 mV at the five corners. In reset footp charges through the input device towards x less a threshold, slowly in weak inversion, so its level at the strobe depended on whether x came down from the supply or up from the low level, and on the extracted core footp − footn read ±69 mV between the two histories at tt. footp couples to x through 0.8 fF of wiring and to lowp, and when the foot turned on the difference reached x. With the foot at the output and footp held at vss while clk is high, footp is the same in every history.
 
 What remains comes from the ±125 mV presets: 0.26 mV at tt and 0.44 mV at ss_hot. At the two thresholds fp − fn is the same within 0.1 mV while pp − pn differs by 0.5 mV, so the history sits in the preamplifier and the followers ahead of the latch, which is where the equaliser at the start of each reset has to work. The memory row holds the spread at 0.4 mV and stays on the pending list until then.
 
-The new buffer is also faster. Its inverter replaces the clocked NOR gate of the previous buffer, so the delay at 2 mV on the schematic reads 0.81 ns at ss_hot against 0.85 ns before (`signoff sim signoff/girt.toml delay --corner ss_hot --schematic`).
+The inverter after the NAND replaces the clocked NOR gate of the previous buffer, which makes the buffer about as fast as before with the test logic's buffer now loading outp: the delay at 2 mV on the schematic reads 0.84 ns at ss_hot against 0.85 ns (`signoff sim signoff/girt.toml delay --corner ss_hot --schematic`).
