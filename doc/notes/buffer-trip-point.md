@@ -1,6 +1,6 @@
 # Trip point of the output buffer's inverters
 
-The plan puts each skewed inverter's trip point at least 80 mV above the reset level of x and y at every corner, so that the inverter rests firmly high through the reset and only the node that regenerates towards vdd crosses it. The skewed gates of the output buffer (a PMOS of 4/0.13 µm against an NMOS of 0.7/0.13 µm over a 2/0.13 µm foot) read 37 mV at tt, 109 mV at ss_hot and −63 mV at ff_hot on the headroom bench (`signoff sim signoff/girt.toml headroom --corner C --schematic`), so buffer_trip_margin stays on the pending list at tt and the fast corners.
+The plan puts each skewed inverter's trip point at least 80 mV above the reset level of x and y at every corner, so that the inverter rests firmly high through the reset and only the node that regenerates towards vdd crosses it. The skewed gates of the output buffer (a PMOS of 4/0.13 µm against an NMOS of 0.7/0.13 µm under a 1.4/0.13 µm foot) read 35 mV at tt, 109 mV at ss_hot and −71 mV at ff_hot on the headroom bench (`signoff sim signoff/girt.toml headroom --corner C --schematic`), so buffer_trip_margin stays on the pending list at tt and the fast corners.
 
 ## Why a static inverter cannot have it
 
@@ -19,10 +19,10 @@ Each was run on the schematic at the five corners with trial decks outside the p
 | NMOS source on the other latch node | over 300 at every corner | 0.94 / ERR | 4 of 8 at tt |
 | NMOS source on the latch tail | over 200 at every corner | 0.81 / 1.10 | 0 of 8 at the slow corners |
 | PMOS on the falling node over a vbn sink | 92 to 174 | 0.95 to 1.09 at tt | 0 to 4 of 8 |
-| chosen, clocked NAND, 4/0.13 over 0.7/0.13 and its foot, with an inverter in place of the clocked NOR gate | 37 / 109 / −63 | 0.51 / 0.81 | 8 of 8 |
+| chosen, clocked NAND, 4/0.13 over its foot and 0.7/0.13, with an inverter in place of the clocked NOR gate | 35 / 109 / −71 | 0.53 / 0.84 | 8 of 8 |
 
 ERR means the output never crossed half supply within the delay bench's window. Every inverter that reached 80 mV at the fast corners lost the strobes at the slow ones, and the two detectors that do track the reset level (an NMOS returning to the other node or the tail, and a PMOS on the falling node) trip only once x − y has grown by a threshold voltage, which costs 300 to 500 ps.
 
 ## What the buffer does instead
 
-The trip point matters for two things. A resting inverter near its trip point amplifies what the reset leaves on x and y and kicks it back at the strobe, which was the memory at tt. The clocked NAND takes that away at every corner. Its foot is off and a small PMOS holds its output at vdd while clk is high, so lowp and lown sit at vdd through the reset whatever the trip point, and the memory bench reads no buffer part left (doc/notes/output-buffer-memory.md). The other is that at the fast corners, where the trip point lies below the reset level, both gates start to fall when their feet turn on, until the losing node has fallen below the trip point. In the delay deck at ff_hot the losing gate dips from 1.29 to 0.75 V and recovers, and the inverter behind it rises no higher than 0.16 V, so the losing side never fires and func reads 8 of 8. A lower reset level at the fast corners, from a longer latch PMOS (its VSG rises by 65 mV at ff_hot and 12 mV at ss_cold from 0.13 to 0.2 µm), is the lever left, at the price of capacitance on x and y, which the next change to the latch can weigh against the delay row.
+The trip point matters for two things. A resting inverter near its trip point amplifies what the reset leaves on x and y and kicks it back at the strobe, which was the memory at tt. The clocked NAND takes that away at every corner. Its foot is off and a small PMOS holds its output at vdd while clk is high, so lowp and lown sit at vdd through the reset whatever the trip point, and the memory bench reads no buffer part left (doc/notes/output-buffer-memory.md). The other is that at the fast corners, where the trip point lies below the reset level, both gates start to fall when their feet turn on, until the losing node has fallen below the trip point. In the delay deck at ff_hot the losing gate dips from 1.32 to 0.73 V and recovers, and the inverter behind it rises no higher than 0.19 V, so the losing side never fires and func reads 8 of 8. A lower reset level at the fast corners, from a longer latch PMOS (its VSG rises by 65 mV at ff_hot and 12 mV at ss_cold from 0.13 to 0.2 µm), is the lever left, at the price of capacitance on x and y, which the next change to the latch can weigh against the delay row.
