@@ -39,12 +39,14 @@ xbuf.XMpr1   pmos   2     0.13  1   ra     clk    vdd
 xbuf.XMnr1   nmos   1     0.13  1   ra     clk    vss
 xbuf.XMpa    pmos   4     0.13  1   lowp   x      vdd
 xbuf.XMka    pmos   0.5   0.13  1   lowp   sa     vdd
-xbuf.XMna    nmos   0.7   0.13  1   lowp   x      footp
-xbuf.XMfa    nmos   2     0.13  1   footp  sa     vss
+xbuf.XMfa    nmos   1.4   0.13  1   lowp   sa     footp
+xbuf.XMna    nmos   0.7   0.13  1   footp  x      vss
+xbuf.XMza    nmos   0.5   0.13  1   footp  clk    vss
 xbuf.XMpb    pmos   4     0.13  1   lown   y      vdd
 xbuf.XMkb    pmos   0.5   0.13  1   lown   ra     vdd
-xbuf.XMnb    nmos   0.7   0.13  1   lown   y      footn
-xbuf.XMfb    nmos   2     0.13  1   footn  ra     vss
+xbuf.XMfb    nmos   1.4   0.13  1   lown   ra     footn
+xbuf.XMnb    nmos   0.7   0.13  1   footn  y      vss
+xbuf.XMzb    nmos   0.5   0.13  1   footn  clk    vss
 xbuf.XMps2   pmos   3     0.13  1   set    lowp   vdd
 xbuf.XMns2   nmos   1     0.13  1   set    lowp   vss
 xbuf.XMpr2   pmos   3     0.13  1   reset  lown   vdd
@@ -64,23 +66,26 @@ DEV = {f[0]: (f[1], float(f[2]), float(f[3]), int(f[4]), *f[5:8])
 # Floor plan, bottom to top. A row lists its devices from the axis outwards: "left" ones are drawn mirrored,
 # "right" ones as they are, one "centre" one on the axis. Row keys: "axis", the room left at the axis (um);
 # "flip", upside down, so that gates and drains face the channel below; "face", "up" or "down", the channel
-# that takes a net both neighbours carry; "like", a row whose devices share this row's slots, so that a PMOS
-# sits over its NMOS and their stubs meet on the same tracks. Entries: NAME:k/n is part k of a device cut
-# into n rows, a trailing ~ swaps drain and source (the switch's two halves are mirror images with x and y
-# exchanged), A+B draws single fingers in series or parallel on one diffusion, "pair" is the preamplifier's
-# input pair. A channel lists its Metal4 tracks from the bottom; (left, right) holds one net left of the
-# axis and one right of it, and a net on two tracks, as x and y are, crosses over at the axis (which needs
-# its rows' "axis" to be 1.2 um or more).
+# that takes a net both neighbours carry; "hang", each device against the channel it faces rather than the
+# rail, so that small devices reach the channel on short stubs; "like", a row whose devices share this row's
+# slots, so that a PMOS sits over its NMOS and their stubs meet on the same tracks. Entries: NAME:k/n is part
+# k of a device cut into n rows, a trailing ~ swaps drain and source (the switch's two halves are mirror
+# images with x and y exchanged), A+B draws single fingers in series or parallel on one diffusion, "pair" is
+# the preamplifier's input pair. A channel lists its Metal4 tracks from the bottom; (left, right) holds one
+# net left of the axis and one right of it, and a net on two tracks, as x and y are, crosses over at the axis
+# (which needs its rows' "axis" to be 1.2 um or more).
 # Stubs of different nets that meet are refused; rows that feed one channel from both sides keep their
 # stubs apart by the "axis" of one of them, by "like", or by being two parts of one device.
-# A stack takes like fingers only, so each NAND's series pair is drawn as two devices joined on a foot track,
-# and every inverter of the buffer has its NMOS under its PMOS. The set and reset inverters sit between the
-# latch and the NANDs, because lowp and set are the slowest nodes of the path. The other orders we drew were
-# up to 30 ps slower at ss_hot.
-OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns2", "xbuf.XMna", "xbuf.XMfa", "xbuf.XMns1"],
-            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr2", "xbuf.XMnb", "xbuf.XMfb", "xbuf.XMnr1"])
-OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps2", "xbuf.XMpa", "xbuf.XMka", "xbuf.XMps1"],
-            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr2", "xbuf.XMpb", "xbuf.XMkb", "xbuf.XMpr1"])
+# A stack takes like fingers only, so each NAND's three NMOS are drawn apart and joined on the foot track. The
+# set and reset inverters sit between the latch and the NANDs, because lowp and set are the slowest nodes of the
+# path. Next come XMka over XMfa, which keeps lowp within two slots, then XMpa over XMna, and XMza under the clk
+# inverter's PMOS with its NMOS one slot further out. In ch7 the foot track keeps one track from x and lowp
+# takes the top one. Hanging both rows from ch7 made the extracted delay at ss_hot 19 ps shorter, and the
+# orders we drew differed by up to 6 ps.
+OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns2", "xbuf.XMfa", "xbuf.XMna", "xbuf.XMza", "xbuf.XMns1"],
+            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr2", "xbuf.XMfb", "xbuf.XMnb", "xbuf.XMzb", "xbuf.XMnr1"])
+OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps2", "xbuf.XMka", "xbuf.XMpa", "xbuf.XMps1"],
+            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr2", "xbuf.XMkb", "xbuf.XMpb", "xbuf.XMpr1"])
 PLAN = [
     ("rail", "vss"),
     ("row", dict(centre=["xlat.XMt:0/2"])),                       # latch tail
@@ -102,9 +107,9 @@ PLAN = [
                  axis=1.2, face="up")),                           # latch: switch, NMOS cross pair, input pair
     ("ch5", ["ltail", ("fn", "fp"), ("x", "y"), "vss", ("y", "x"), "clk"]),
     ("rail", "vss"),
-    ("row", dict(OB_N, like=OB_P)),                               # output buffer
-    ("ch7", [("x", "y"), ("footp", "footn"), ("set", "reset"), ("lowp", "lown"), ("sa", "ra"), "outn", "clk", "outp"]),
-    ("row", dict(OB_P, like=OB_N, flip=True)),
+    ("row", dict(OB_N, like=OB_P, hang=True)),                    # output buffer
+    ("ch7", [("x", "y"), ("set", "reset"), ("footp", "footn"), "outn", ("sa", "ra"), "clk", "outp", ("lowp", "lown")]),
+    ("row", dict(OB_P, like=OB_N, flip=True, hang=True)),
     ("rail", "vdd"),
 ]
 # Metal5 links between channels: net, x (um), and the two channels. The latch tail sits at the bottom, away
@@ -290,18 +295,26 @@ for kind, spec in PLAN:
         box = lambda cell, t: t * pya.DBox(*extent(cell))
         bottom = min(box(c, t).bottom for group in devs.values() for c, _, t in group)
         height = max(box(c, t).top for group in devs.values() for c, _, t in group) - bottom
-        dy, row = y - bottom, len(items)
+        row = len(items)
+
+        def put(cell, points, t, at):
+            """Place a device centred on x = at, against the rail or, in a hanging row, against the channel."""
+            b = box(cell, t)
+            if spec.get("hang"):
+                lift = y - b.bottom if flip else y + height - b.top
+            else:
+                lift = y - bottom
+            placed.append((cell, pya.DTrans(pya.DVector(at - b.center().x, lift)) * t, points, row, spec.get("face")))
+
         x = box(*devs["centre"][0][::2]).width() / 2 + GAP_X if devs["centre"] else spec.get("axis", GAP_X / 2)
-        for cell, points, t in devs["centre"]:
-            placed.append((cell, pya.DTrans(pya.DVector(-box(cell, t).center().x, dy)) * t, points, row, spec.get("face")))
+        for entry in devs["centre"]:
+            put(*entry, 0.0)
         for i, (cell, points, t) in enumerate(devs["right"]):
             # A slot as wide as the widest device in its place here or in the row that this one is like.
             slot = max(box(c, t).width() for c in [cell] + [device(e)[0] for e in spec.get("like", {}).get("right", [])[i:i + 1]])
-            at = x + slot / 2
-            placed.append((cell, pya.DTrans(pya.DVector(at - box(cell, t).center().x, dy)) * t, points, row, spec.get("face")))
+            put(cell, points, t, x + slot / 2)
             if i < len(devs["left"]):
-                lcell, lpoints, lt = devs["left"][i]
-                placed.append((lcell, pya.DTrans(pya.DVector(-at - box(lcell, lt).center().x, dy)) * lt, lpoints, row, spec.get("face")))
+                put(*devs["left"][i], -x - slot / 2)
             x += slot + GAP_X
         kinds = {DEV[e.replace("pair", "xpre.XM1").split(":")[0].split("+")[0]][0] for group in devs for e in spec.get(group, [])}
         items.append(("row", kinds, y, y + height, {}))
