@@ -77,7 +77,7 @@ class MemoryComparator(tester.NgspiceComparator):
         if not self.early_stop:
             return []
         split = tester.SPLIT_MARGIN * self.vdd * tester.SPLIT_SCALE
-        after = f"when time gt {TEST_STROBE + EDGE:.12g}"
+        after = f"when time gt {TEST_STROBE + EDGE:.12g} {tester.before_end(self.tran)}"
         return [f"stop {after} when v({tester.SPLIT_NODE}) gt {split:.12g}",
                 f"stop {after} when v({tester.SPLIT_NODE}) lt {-split:.12g}"]
 

@@ -304,6 +304,27 @@ def decision_from_levels(outp: float, outn: float, vdd: float) -> bool:
 
 # ngspice driver
 
+# A breakpoint met at a transient's last point is left pending and stops the next transient at its
+# start, with no data. Breakpoints therefore end this long before the run does.
+STOP_GUARD = 20e-12
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", re.I)
+
+
+def spice_number(text: str) -> float:
+    match = _NUMBER.fullmatch(text.strip())
+    if not match:
+        raise TesterError(f"'{text}' is not an ngspice number")
+    return float(match[1]) * _SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def before_end(tran: str) -> str:
+    """A breakpoint condition that holds until STOP_GUARD before the end of a 'tran STEP STOP' command."""
+    fields = tran.split()
+    if len(fields) < 3 or fields[0].lower() != "tran":
+        raise TesterError(f"'{tran}' is not a tran command with a step and a stop time")
+    return f"when time lt {spice_number(fields[2]) - STOP_GUARD:.12g}"
+
 _LEVEL = re.compile(r"\s*(girt_outp|girt_outn)\s*=\s*(\S+)\s*")
 
 
@@ -387,7 +408,7 @@ class NgspiceComparator:
             return []
         high, low = HIGH_LEVEL * self.vdd, LOW_LEVEL * self.vdd
         split = SPLIT_MARGIN * self.vdd * SPLIT_SCALE
-        strobed = f"when v(clk) lt {low:.12g}"
+        strobed = f"when v(clk) lt {low:.12g} {before_end(self.tran)}"
         return [f"stop {strobed} when v(outp) gt {high:.12g} when v(outn) lt {low:.12g} when v({SPLIT_NODE}) gt {split:.12g}",
                 f"stop {strobed} when v(outn) gt {high:.12g} when v(outp) lt {low:.12g} when v({SPLIT_NODE}) lt {-split:.12g}"]
 

@@ -456,8 +456,10 @@ def test_stop_commands(tmp_path):
         return NgspiceComparator(tmp_path / "header.spice", tmp_path / "cells.spice", fragment, tmp_path, **settings)
 
     high, low = comparator(tester.FRAGMENT, vdd=1.2).stop_commands()
-    assert high == "stop when v(clk) lt 0.24 when v(outp) gt 0.96 when v(outn) lt 0.24 when v(girt_split) gt 3e-07"
-    assert low == "stop when v(clk) lt 0.24 when v(outn) gt 0.96 when v(outp) lt 0.24 when v(girt_split) lt -3e-07"
+    assert high == ("stop when v(clk) lt 0.24 when time lt 2.43e-09 when v(outp) gt 0.96 when v(outn) lt 0.24 "
+                    "when v(girt_split) gt 3e-07")
+    assert low == ("stop when v(clk) lt 0.24 when time lt 2.43e-09 when v(outn) gt 0.96 when v(outp) lt 0.24 "
+                   "when v(girt_split) lt -3e-07")
     assert "gt 0.864 " in comparator(tester.FRAGMENT, vdd=1.08).stop_commands()[0]
     assert comparator(TOY).stop_commands() == []
     assert comparator(tester.FRAGMENT, early_stop=False).stop_commands() == []
@@ -717,3 +719,24 @@ def test_start_commands_set_each_nodeset_then_reset(tmp_path):
     assert "let girt_start = v(xdut.x)" in commands and "alterparam girt_start_x = $&girt_start" in commands
     assert commands.index("let girt_start = v(outn)") < commands.index("alterparam girt_start_outn = $&girt_start")
     assert NgspiceComparator(tmp_path / "h", tmp_path / "c", fragment=tmp_path / "missing.cir", folder=tmp_path).start_commands() == []
+
+
+# Breakpoints end before the run
+
+@pytest.mark.parametrize("text, value", [("2.45n", 2.45e-9), ("10p", 10e-12), ("3.99e-9", 3.99e-9), ("1meg", 1e6), ("4ns", 4e-9)])
+def test_spice_numbers(text, value):
+    assert tester.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "n2", "2.4.5n", "2x"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(tester.TesterError):
+        tester.spice_number(text)
+
+
+def test_breakpoints_end_before_the_run(tmp_path):
+    comparator = NgspiceComparator(tmp_path / "h", tmp_path / "c", folder=tmp_path, tran="tran 10p 2.45n")
+    commands = comparator.stop_commands()
+    assert len(commands) == 2 and all("when time lt 2.43e-09" in command for command in commands)
+    with pytest.raises(tester.TesterError, match="not a tran command"):
+        tester.before_end("op")

@@ -8,7 +8,7 @@ The drawn core (preamplifier, latch with its reset switch and output buffer) is 
 
 ## Operation
 
-While clk is high the preamplifier (gain about 2.4) drives the latch through two source followers, and the reset switch holds the latch nodes x and y together, so x − y follows the amplified input. The falling clk edge is the strobe. The switch opens and the latch regenerates from the imbalance it holds. Each side of the output buffer is a skewed inverter whose trip point lies above the balance point, and it sets or resets a NAND latch only while clk is low. The decision on outp and outn is therefore held through the next reset, and outp and outn are never high together.
+While clk is high the preamplifier (gain about 2.4) drives the latch through two source followers, and the reset switch holds the latch nodes x and y together, so x − y follows the amplified input. The falling clk edge is the strobe. The switch opens and the latch regenerates from the imbalance it holds. Each side of the output buffer is a skewed NAND of its latch node and clk inverted, whose trip point lies above the balance point at the typical and slow corners. While clk is high its foot is off and a small PMOS holds its output at the supply, so it can only fall while clk is low, and an inverter behind it sets or resets a NOR latch. The decision on outp and outn is therefore held through the next reset, outp and outn are never high together, and no node of the buffer carries a decision into the next strobe.
 
 | quantity | value |
 |---|---|
@@ -30,7 +30,7 @@ While clk is high the preamplifier (gain about 2.4) drives the latch through two
 | clk | input | strobe clock, driven through 100 Ω |
 | ibias | input | 20 µA from vdd |
 | trim0 to trim6 | input | trim code, static CMOS levels. Code 64 is mid scale and a higher code raises the threshold |
-| outp, outn | output | held decision, each loaded by two sg13g2_nand2_1 inputs and 10 fF of wire |
+| outp, outn | output | held decision, each loaded by two sg13g2_nand2_1 inputs and 10 fF of wire, and outp also by the test logic's sg13g2_buf_8 |
 | test | input | test-mode enable, asynchronous, synchronised inside by two flops |
 | rst_n | input | active-low asynchronous reset of the test logic |
 | tout, tvalid | output | test-mode count, MSB first, one bit a strobe while tvalid is high |
