@@ -11,9 +11,5 @@ vinn inn_drive 0 dc 0.6
 * latch split for the early stop, x - y scaled down a millionfold
 egirt_split girt_split 0 xdut.x xdut.y 1e-6
 
-* Nodesets at the operating point, which the tester measures once a session and sets here
-.param girt_start_x={vdd/2} girt_start_y={vdd/2} girt_start_pp={vdd/2} girt_start_pn={vdd/2}
-+ girt_start_vbn={vdd/2} girt_start_vbp={vdd/2} girt_start_ibias={vdd/2} girt_start_outp={vdd/2} girt_start_outn={vdd/2}
-.nodeset v(xdut.x)={girt_start_x} v(xdut.y)={girt_start_y} v(xdut.pp)={girt_start_pp} v(xdut.pn)={girt_start_pn}
-+ v(xdut.vbn)={girt_start_vbn} v(xdut.vbp)={girt_start_vbp} v(ibias)={girt_start_ibias}
-+ v(outp)={girt_start_outp} v(outn)={girt_start_outn}
+* nodesets at the operating point, which the tester measures once a session
+.include nodesets.cir

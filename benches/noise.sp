@@ -7,10 +7,8 @@
 * measures first. The bias input, the nets at the girt level and the outputs are set as well as x and y,
 * because a plain Newton start that fails falls back to gmin stepping, and that lands on a latched
 * solution (seen at ss_cold and ss_hot with x and y alone, and at ss_cold without the outputs).
-.param clk_level={vdd} start_x={vdd/2} start_y={vdd/2} start_pp={vdd/2} start_pn={vdd/2}
-+ start_vbn={vdd/2} start_vbp={vdd/2} start_ibias={vdd/2} start_outp={vdd/2} start_outn={vdd/2}
-.nodeset v(xdut.x)={start_x} v(xdut.y)={start_y} v(xdut.pp)={start_pp} v(xdut.pn)={start_pn}
-+ v(xdut.vbn)={start_vbn} v(xdut.vbp)={start_vbp} v(ibias)={start_ibias} v(outp)={start_outp} v(outn)={start_outn}
+.param clk_level={vdd}
+.include benches/nodesets.cir
 
 * the 100 ohm sources are noiseless, so the figure is the comparator's own
 vclk clk_drive 0 {clk_level}
@@ -35,11 +33,11 @@ end
 * each start takes effect at the reset below
 foreach net x y pp pn vbn vbp
   let start = v(xdut.$net)
-  alterparam start_$net = $&start
+  alterparam girt_start_$net = $&start
 end
 foreach net ibias outp outn
   let start = v($net)
-  alterparam start_$net = $&start
+  alterparam girt_start_$net = $&start
 end
 
 set before = $curplot

@@ -10,10 +10,7 @@ vinn inn_drive 0 0.6
 * Every threshold takes several operating points. Nodesets at the first one let each of them converge
 * in a few dozen Newton iterations, where gmin stepping from scratch takes some 160. The points found
 * are the same to about 1e-10 V.
-.param start_x={vdd/2} start_y={vdd/2} start_pp={vdd/2} start_pn={vdd/2} start_vbn={vdd/2} start_vbp={vdd/2}
-+ start_ibias={vdd/2} start_outp={vdd/2} start_outn={vdd/2}
-.nodeset v(xdut.x)={start_x} v(xdut.y)={start_y} v(xdut.pp)={start_pp} v(xdut.pn)={start_pn}
-+ v(xdut.vbn)={start_vbn} v(xdut.vbp)={start_vbp} v(ibias)={start_ibias} v(outp)={start_outp} v(outn)={start_outn}
+.include benches/nodesets.cir
 
 .control
 option noopiter
@@ -21,11 +18,11 @@ save v(xdut.x) v(xdut.y) v(vdd) v(xdut.pp) v(xdut.pn) v(xdut.vbn) v(xdut.vbp) v(
 op
 foreach net x y pp pn vbn vbp
   let start = v(xdut.$net)
-  alterparam start_$net = $&start
+  alterparam girt_start_$net = $&start
 end
 foreach net ibias outp outn
   let start = v($net)
-  alterparam start_$net = $&start
+  alterparam girt_start_$net = $&start
 end
 reset
 op

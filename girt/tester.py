@@ -511,11 +511,19 @@ _NODESET_START = re.compile(r"v\(([^)\s]+)\)\s*=\s*\{(girt_start_\w+)\}")
 
 
 def nodeset_starts(fragment: Path) -> list[tuple[str, str]]:
-    """The (node, parameter) pairs of the fragment's .nodeset lines whose values are girt_start_ parameters."""
+    """The (node, parameter) pairs of the .nodeset lines, in the fragment or a file it includes, whose values
+    are girt_start_ parameters. ngspice finds an included file beside the file that includes it."""
     try:
         lines = fragment.read_text().splitlines()
     except OSError:
         return []
+    for line in list(lines):
+        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            try:
+                lines += (fragment.parent / match[1]).read_text().splitlines()
+            except OSError:
+                pass
     starts, in_nodeset = [], False
     for line in lines:
         if re.match(r"(?i)\s*\.nodeset\b", line):

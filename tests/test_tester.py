@@ -711,6 +711,14 @@ def test_nodeset_starts_follow_continuation_lines(tmp_path):
     assert tester.nodeset_starts(fragment) == [("xdut.x", "girt_start_x"), ("outp", "girt_start_outp")]
 
 
+def test_nodeset_starts_read_an_included_file(tmp_path):
+    (tmp_path / "starts.cir").write_text(".nodeset v(xdut.y)={girt_start_y}\n")
+    fragment = tmp_path / "fragment.cir"
+    fragment.write_text("* fragment\n.include starts.cir\n.include missing.cir\n")
+    assert tester.nodeset_starts(fragment) == [("xdut.y", "girt_start_y")]
+    assert len(tester.nodeset_starts(ROOT / "benches" / "decide.cir")) == 9
+
+
 def test_start_commands_set_each_nodeset_then_reset(tmp_path):
     comparator = NgspiceComparator(tmp_path / "header.spice", tmp_path / "cells.spice", fragment=ROOT / "benches" / "decide.cir",
                                    folder=tmp_path)

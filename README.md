@@ -6,14 +6,14 @@ Girt is the fine comparator for the second stage of a 10-bit, ±0.5 V two-step s
                pp, pn                     x, y                 outp, outn
  inp ──►┌────────────┐   ┌──────────────────────┐   ┌──────────────┐   ┌───────────┐
  inn ──►│ preamp     ├──►│ latch                ├──►│ outbuf       ├──►│ girt_test ├──► tout, tvalid
-        │            │   │ followers, input pair│   │ inverters,   │   │ (logic)   │◄── test, rst_n
-        └────────────┘   │ reset switch         │   │ gated SR     │   └───────────┘
+        │            │   │ followers, input pair│   │ clocked NAND │   │ (logic)   │◄── test, rst_n
+        └────────────┘   │ reset switch         │   │ NOR latch    │   └───────────┘
               ▲          └──────────────────────┘   └──────────────┘
               └── trimdac ◄── trim0..6      ▲ clk          ▲ clk
  ibias ──► bias ── vbn, vbp to preamp, latch and trimdac
 ```
 
-While clk is high the latch's reset switch holds x and y together and x - y follows the amplified input. The falling clk edge is the strobe. The latch regenerates, and the output buffer sets or resets its SR latch only while clk is low, so the decision is held through the next reset.
+While clk is high the latch's reset switch holds x and y together and x - y follows the amplified input. The falling clk edge is the strobe. The latch regenerates, and the output buffer sets or resets its NOR latch only while clk is low, so the decision is held through the next reset. Each side of the buffer is a skewed NAND of its latch node and clk inverted, followed by an inverter. While clk is high the NAND's foot is off, a small PMOS holds its output at vdd and the node under the foot is pulled to vss, so no node of the buffer carries the last decision into the next strobe (doc/notes/output-buffer-memory.md).
 
 ## Results
 
@@ -74,10 +74,11 @@ make test    # the unit tests, then signoff run on signoff/girt.toml and signoff
 |---|---|
 | `make layout` | draws girt_core into build/layout/girt_core.gds |
 | `make merged` | draws it, extracts it with Magic and merges the fingers that both halves share (girt/pex_merge.py), the netlist that signoff/girt.toml simulates |
-| `make pex` | the kit's DRC, Magic's extraction, LVS and the delay bench on the drawn core (signoff/girt_core.toml) |
+| `make pex` | the kit's DRC, Magic's extraction, LVS and the delay bench on the drawn core (signoff/girt_core.toml), then func, delay and noise at tt in the whole comparator on the extracted core |
 | `make layout-png` | redraws the layout picture |
 | `make model CORNER=ff_hot VIN=2e-3` | the model's block runs at one corner, then its delay and error probability at VIN above the threshold |
 | `make datasheet-plots` | the datasheet's plots in doc/plots, from the last `signoff run signoff/girt.toml` |
+| `make memory-nodes CORNER=tt` | the memory bench's five thresholds on the schematic, then the levels of NODES at the test strobe of each history (doc/notes/output-buffer-memory.md) |
 | `make noise-check CORNER=ss_hot` | the comparator in transient with seeded device noise sources, counted and fitted with the probit, outside CI (doc/notes/noise-transient.md) |
 | `make corners`, `make trim CORNER=ss_cold`, `make crossings`, `make decide-check`, `make devices` | longer sweeps outside CI (doc/crossings.md comes from `make crossings`) |
 
@@ -90,7 +91,7 @@ make test    # the unit tests, then signoff run on signoff/girt.toml and signoff
 | clk | input | 500 MHz, 50 % duty, 50 ps edges through 100 Ω, the falling edge strobes |
 | ibias | input | 20 µA sourced from vdd, counted in the power |
 | trim0 to trim6 | input | trim code, static CMOS levels, 64 is mid scale, a higher code raises the threshold |
-| outp, outn | output | gated SR latch outputs, outp high when inp > inn at the strobe, each loaded by two sg13g2_nand2_1 inputs and 10 fF |
+| outp, outn | output | NOR latch outputs, outp high when inp > inn at the strobe, each loaded by two sg13g2_nand2_1 inputs and 10 fF, and outp also by the test logic's sg13g2_buf_8 as the flow places it |
 | test, rst_n | input | test-mode enable (asynchronous, synchronised inside) and active-low reset of the test logic |
 | tout, tvalid | output | test-mode count, MSB first, one bit a strobe while tvalid is high |
 
@@ -100,7 +101,7 @@ The input must not move during regeneration because the latch's input pair keeps
 
 With test high, girt_test repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge (a full period after that decision's strobe), then shifts the count (0 to 64) out on tout during the next seven strobes with tvalid high. The testmode bench runs it inside ngspice through d_cosim with Verilator, after the tester procedure has found the trim code.
 
-The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input to 20 µV, and keeps the code with the smaller residual. The search has already decided both codes at zero input, so each threshold search steps away from zero only on the side that decision points to, doubling its step until the decision changes. The drift row's cold and hot corners of one process and supply share one trim at 27 °C, as a part trimmed once and measured at both temperatures. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
+The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input to 20 µV, and keeps the code with the smaller residual. The search has already decided both codes at zero input, so each threshold search steps away from zero only on the side that decision points to, doubling its step until the decision changes. The drift row's cold and hot corners of one process and supply share one trim at 27 °C, as a part trimmed once and measured at both temperatures. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. The process takes the deck's nodesets from one operating point at its start, so every decision's operating point converges in a few dozen Newton iterations instead of some 160 of gmin stepping, to the same point within about 1e-10 V. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
 
 ## Layout of the repository
 
