@@ -15,9 +15,9 @@ xswitch_replica switch_drain switch_gate switch_source 0 sg13_lv_nmos w=14u l=0.
 
 * replica of one skewed gate of the output buffer with its foot on, as while clk is low
 vinverter_in inverter_in 0 0.6
-xinverter_p inverter_out inverter_in vdd vdd sg13_lv_pmos w=4u l=0.13u
-xinverter_foot inverter_out vdd inverter_foot 0 sg13_lv_nmos w=1.4u l=0.13u
-xinverter_n inverter_foot inverter_in 0 0 sg13_lv_nmos w=0.7u l=0.13u
+xinverter_p inverter_out inverter_in vdd vdd sg13_lv_pmos w=5u l=0.13u
+xinverter_foot inverter_out vdd inverter_foot 0 sg13_lv_nmos w=2u l=0.13u
+xinverter_n inverter_foot inverter_in 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 op
