@@ -25,4 +25,4 @@ ERR means the output never crossed half supply within the delay bench's window. 
 
 ## What the buffer does instead
 
-The trip point matters for two things. A resting inverter near its trip point amplifies what the reset leaves on x and y and kicks it back at the strobe, which was the memory at tt. The clocked NAND takes that away at every corner. Its foot is off and a small PMOS holds its output at vdd while clk is high, so lowp and lown sit at vdd through the reset whatever the trip point, and the memory bench reads no buffer part left (doc/notes/output-buffer-memory.md). The other is that at the fast corners, where the trip point lies below the reset level, both gates start to fall when their feet turn on, until the losing node has fallen below the trip point. In the delay deck at ff_hot the losing gate dips from 1.32 to 0.73 V and recovers, and the inverter behind it rises no higher than 0.19 V, so the losing side never fires and func reads 8 of 8. A lower reset level at the fast corners, from a longer latch PMOS (its VSG rises by 65 mV at ff_hot and 12 mV at ss_cold from 0.13 to 0.2 µm), is the lever left, at the price of capacitance on x and y, which the next change to the latch can weigh against the delay row.
+The trip point matters for two things. A resting inverter near its trip point amplifies what the reset leaves on x and y and kicks it back at the strobe, which was the memory at tt. The clocked NAND takes that away at every corner. Its foot is off and a small PMOS holds its output at vdd while clk is high, so lowp and lown sit at vdd through the reset whatever the trip point, and the memory bench reads no buffer part left (doc/notes/output-buffer-memory.md). The other is that at the fast corners, where the trip point lies below the reset level, both gates start to fall when their feet turn on, until the losing node has fallen below the trip point. On the slow strobe after a 125 mV overdrive this let the losing side fire at ff_hot before the winning one (doc/notes/func-ss-hot-outp-load.md), so a pair of keepers now holds the losing gate up once the winning one falls. Its gate then stays above 0.75 V and the inverter behind it below 0.24 V, and func reads 8 of 8. A lower reset level at the fast corners, from a longer latch PMOS (its VSG rises by 65 mV at ff_hot and 12 mV at ss_cold from 0.13 to 0.2 µm), is the lever left, at the price of capacitance on x and y, which the next change to the latch can weigh against the delay row.
