@@ -1,6 +1,6 @@
 # Trip point of the output buffer's inverters
 
-The plan puts each skewed inverter's trip point at least 80 mV above the reset level of x and y at every corner, so that the inverter rests firmly high through the reset and only the node that regenerates towards vdd crosses it. The skewed gates of the output buffer (a PMOS of 4/0.13 µm against an NMOS of 0.7/0.13 µm under a 1.4/0.13 µm foot) read 35 mV at tt, 109 mV at ss_hot and −71 mV at ff_hot on the headroom bench (`signoff sim signoff/girt.toml headroom --corner C --schematic`), so buffer_trip_margin stays on the pending list at tt and the fast corners.
+The plan puts each skewed inverter's trip point at least 80 mV above the reset level of x and y at every corner, so that the inverter rests firmly high through the reset and only the node that regenerates towards vdd crosses it. The skewed gates of the output buffer (a PMOS of 5/0.13 µm against an NMOS of 1/0.13 µm under a 2/0.13 µm foot) read 26 mV at tt, 101 mV at ss_hot and −84 mV at ff_hot on the headroom bench (`signoff sim signoff/girt.toml headroom --corner C --schematic`), so buffer_trip_margin stays on the pending list at tt and the fast corners.
 
 ## Why a static inverter cannot have it
 
@@ -19,7 +19,8 @@ Each was run on the schematic at the five corners with trial decks outside the p
 | NMOS source on the other latch node | over 300 at every corner | 0.94 / ERR | 4 of 8 at tt |
 | NMOS source on the latch tail | over 200 at every corner | 0.81 / 1.10 | 0 of 8 at the slow corners |
 | PMOS on the falling node over a vbn sink | 92 to 174 | 0.95 to 1.09 at tt | 0 to 4 of 8 |
-| chosen, clocked NAND, 4/0.13 over its foot and 0.7/0.13, with an inverter in place of the clocked NOR gate | 35 / 109 / −71 | 0.53 / 0.84 | 8 of 8 |
+| clocked NAND, 4/0.13 over its foot and 0.7/0.13, with an inverter in place of the clocked NOR gate | 35 / 109 / −71 | 0.53 / 0.84 | 8 of 8 |
+| chosen, the same at 5/0.13 over 1/0.13, keepers, a skewed inverter and a larger NOR latch | 26 / 101 / −84 | 0.50 / 0.79 | 8 of 8 |
 
 ERR means the output never crossed half supply within the delay bench's window. Every inverter that reached 80 mV at the fast corners lost the strobes at the slow ones, and the two detectors that do track the reset level (an NMOS returning to the other node or the tail, and a PMOS on the falling node) trip only once x − y has grown by a threshold voltage, which costs 300 to 500 ps.
 
