@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The flow puts an sg13g2_buf_8 on the test logic's dec input, about 8.6 fF more on outp than the benches' loads.
      - low
      - The harness loads outp with that buffer.
-     - func, delay and every bench built on the harness.
+     - func, delay and every bench built on the harness. With the load the strobe after an overdrive missed func at ss_hot until the buffer was made faster (doc/notes/func-ss-hot-outp-load.md).
    * - 31
      - make pex ended with the delay bench alone.
      - low
@@ -200,5 +200,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 38
      - tt and ss_hot, consecutive strobes. The memory lived mostly in the output buffer. Each clk-gated PMOS stack left its middle node floating while clk was high and kicked the last decision back onto x and y when clk fell, and at tt the skewed inverters rested at their trip point and kept 80 mV of the history.
      - high
-     - No floating node in the clock gate and the inverters' trip point at least 80 mV above the reset level of x and y, as a row of the project's own. The equaliser takes the preamplifier's part.
-     - memory and buffer_trip_margin at every corner, with doc/notes/output-buffer-memory.md. The trip margin misses at tt and the fast corners, see doc/notes/buffer-trip-point.md.
+     - Each side is now a skewed NAND of its latch node and clk inverted, with its foot at the output, the node under the foot pulled to vss and the output held at vdd while clk is high, then an inverter into the NOR latch, so no buffer node floats or keeps the last decision. The trip point at least 80 mV above the reset level is a row of the project's own. The equaliser takes the preamplifier's part.
+     - memory at every corner (the buffer's part is gone, doc/notes/output-buffer-memory.md), and buffer_trip_margin, which misses at tt and the fast corners because no static gate holds it there and still pulls down in time at the slow ones (doc/notes/buffer-trip-point.md).
