@@ -37,28 +37,30 @@ xbuf.XMps1   pmos   2     0.13  1   sa     clk    vdd
 xbuf.XMns1   nmos   1     0.13  1   sa     clk    vss
 xbuf.XMpr1   pmos   2     0.13  1   ra     clk    vdd
 xbuf.XMnr1   nmos   1     0.13  1   ra     clk    vss
-xbuf.XMpa    pmos   4     0.13  1   lowp   x      vdd
+xbuf.XMpa    pmos   5     0.13  1   lowp   x      vdd
 xbuf.XMka    pmos   0.5   0.13  1   lowp   sa     vdd
-xbuf.XMfa    nmos   1.4   0.13  1   lowp   sa     footp
-xbuf.XMna    nmos   0.7   0.13  1   footp  x      vss
+xbuf.XMfa    nmos   2     0.13  1   lowp   sa     footp
+xbuf.XMna    nmos   1     0.13  1   footp  x      vss
 xbuf.XMza    nmos   0.5   0.13  1   footp  clk    vss
-xbuf.XMpb    pmos   4     0.13  1   lown   y      vdd
+xbuf.XMpb    pmos   5     0.13  1   lown   y      vdd
 xbuf.XMkb    pmos   0.5   0.13  1   lown   ra     vdd
-xbuf.XMfb    nmos   1.4   0.13  1   lown   ra     footn
-xbuf.XMnb    nmos   0.7   0.13  1   footn  y      vss
+xbuf.XMfb    nmos   2     0.13  1   lown   ra     footn
+xbuf.XMnb    nmos   1     0.13  1   footn  y      vss
 xbuf.XMzb    nmos   0.5   0.13  1   footn  clk    vss
-xbuf.XMps2   pmos   3     0.13  1   set    lowp   vdd
-xbuf.XMns2   nmos   1     0.13  1   set    lowp   vss
-xbuf.XMpr2   pmos   3     0.13  1   reset  lown   vdd
-xbuf.XMnr2   nmos   1     0.13  1   reset  lown   vss
-xbuf.XMq1    pmos   6     0.13  1   qa     reset  vdd
-xbuf.XMq2    pmos   6     0.13  1   outp   outn   qa
-xbuf.XMq3    nmos   2     0.13  1   outp   reset  vss
-xbuf.XMq4    nmos   2     0.13  1   outp   outn   vss
-xbuf.XMq5    pmos   6     0.13  1   qb     set    vdd
-xbuf.XMq6    pmos   6     0.13  1   outn   outp   qb
-xbuf.XMq7    nmos   2     0.13  1   outn   set    vss
-xbuf.XMq8    nmos   2     0.13  1   outn   outp   vss
+xbuf.XMca    pmos   1     0.13  1   lowp   lown   vdd
+xbuf.XMcb    pmos   1     0.13  1   lown   lowp   vdd
+xbuf.XMps2   pmos   4     0.13  1   set    lowp   vdd
+xbuf.XMns2   nmos   0.5   0.13  1   set    lowp   vss
+xbuf.XMpr2   pmos   4     0.13  1   reset  lown   vdd
+xbuf.XMnr2   nmos   0.5   0.13  1   reset  lown   vss
+xbuf.XMq1    pmos   9     0.13  2   qa     reset  vdd
+xbuf.XMq2    pmos   9     0.13  2   outp   outn   qa
+xbuf.XMq3    nmos   4     0.13  2   outp   reset  vss
+xbuf.XMq4    nmos   4     0.13  2   outp   outn   vss
+xbuf.XMq5    pmos   9     0.13  2   qb     set    vdd
+xbuf.XMq6    pmos   9     0.13  2   outn   outp   qb
+xbuf.XMq7    nmos   4     0.13  2   outn   set    vss
+xbuf.XMq8    nmos   4     0.13  2   outn   outp   vss
 """
 DEV = {f[0]: (f[1], float(f[2]), float(f[3]), int(f[4]), *f[5:8])
        for f in (line.split() for line in SIZES.splitlines()) if f and not f[0].startswith("#")}
@@ -70,22 +72,24 @@ DEV = {f[0]: (f[1], float(f[2]), float(f[3]), int(f[4]), *f[5:8])
 # rail, so that small devices reach the channel on short stubs; "like", a row whose devices share this row's
 # slots, so that a PMOS sits over its NMOS and their stubs meet on the same tracks. Entries: NAME:k/n is part
 # k of a device cut into n rows, a trailing ~ swaps drain and source (the switch's two halves are mirror
-# images with x and y exchanged), A+B draws single fingers in series or parallel on one diffusion, "pair" is
+# images with x and y exchanged), A+B draws like devices in series or parallel on one diffusion, "pair" is
 # the preamplifier's input pair. A channel lists its Metal4 tracks from the bottom; (left, right) holds one
 # net left of the axis and one right of it, and a net on two tracks, as x and y are, crosses over at the axis
 # (which needs its rows' "axis" to be 1.2 um or more).
 # Stubs of different nets that meet are refused; rows that feed one channel from both sides keep their
 # stubs apart by the "axis" of one of them, by "like", or by being two parts of one device.
-# A stack takes like fingers only, so each NAND's three NMOS are drawn apart and joined on the foot track. The
+# A stack takes like devices only, so each NAND's three NMOS are drawn apart and joined on the foot track. The
 # set and reset inverters sit between the latch and the NANDs, because lowp and set are the slowest nodes of the
-# path. Next come XMka over XMfa, which keeps lowp within two slots, then XMpa over XMna, and XMza under the clk
-# inverter's PMOS with its NMOS one slot further out. In ch7 the foot track keeps one track from x and lowp
-# takes the top one. Hanging both rows from ch7 made the extracted delay at ss_hot 19 ps shorter, and the
-# orders we drew differed by up to 6 ps.
-OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns2", "xbuf.XMfa", "xbuf.XMna", "xbuf.XMza", "xbuf.XMns1"],
-            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr2", "xbuf.XMfb", "xbuf.XMnb", "xbuf.XMzb", "xbuf.XMnr1"])
-OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps2", "xbuf.XMka", "xbuf.XMpa", "xbuf.XMps1"],
-            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr2", "xbuf.XMkb", "xbuf.XMpb", "xbuf.XMpr1"])
+# path. Next come the keeper over XMza, XMka over XMfa and XMpa over XMna, then the clk inverter. Each keeper's
+# gate is the other side's net, so lowp and lown cross over at the top of ch7, and the keeper sits at the inner
+# end of the lowp pins to keep that crossover short (3 ps faster at ss_hot than the keeper next to the clk
+# inverter). outp and outn cross over too, so that the halves stay mirror images and lowp and lown see the
+# same wires. In ch7 the foot track keeps one track from x and lowp takes the top one. Hanging both rows from
+# ch7 made the extracted delay at ss_hot 19 ps shorter, and the orders we drew differed by up to 6 ps.
+OB_N = dict(left=["xbuf.XMq7+xbuf.XMq8", "xbuf.XMns2", "xbuf.XMza", "xbuf.XMfa", "xbuf.XMna", "xbuf.XMns1"],
+            right=["xbuf.XMq3+xbuf.XMq4", "xbuf.XMnr2", "xbuf.XMzb", "xbuf.XMfb", "xbuf.XMnb", "xbuf.XMnr1"])
+OB_P = dict(left=["xbuf.XMq5+xbuf.XMq6", "xbuf.XMps2", "xbuf.XMca", "xbuf.XMka", "xbuf.XMpa", "xbuf.XMps1"],
+            right=["xbuf.XMq1+xbuf.XMq2", "xbuf.XMpr2", "xbuf.XMcb", "xbuf.XMkb", "xbuf.XMpb", "xbuf.XMpr1"])
 PLAN = [
     ("rail", "vss"),
     ("row", dict(centre=["xlat.XMt:0/2"])),                       # latch tail
@@ -107,9 +111,10 @@ PLAN = [
                  axis=1.2, face="up")),                           # latch: switch, NMOS cross pair, input pair
     ("ch5", ["ltail", ("fn", "fp"), ("x", "y"), "vss", ("y", "x"), "clk"]),
     ("rail", "vss"),
-    ("row", dict(OB_N, like=OB_P, hang=True)),                    # output buffer
-    ("ch7", [("x", "y"), ("set", "reset"), ("footp", "footn"), "outn", ("sa", "ra"), "clk", "outp", ("lowp", "lown")]),
-    ("row", dict(OB_P, like=OB_N, flip=True, hang=True)),
+    ("row", dict(OB_N, like=OB_P, axis=1.2, hang=True)),          # output buffer
+    ("ch7", [("x", "y"), ("set", "reset"), ("footp", "footn"), ("outn", "outp"), ("sa", "ra"), "clk", ("outp", "outn"),
+             ("lowp", "lown"), ("lown", "lowp")]),
+    ("row", dict(OB_P, like=OB_N, axis=1.2, flip=True, hang=True)),
     ("rail", "vdd"),
 ]
 # Metal5 links between channels: net, x (um), and the two channels. The latch tail sits at the bottom, away
@@ -242,10 +247,11 @@ def device(entry):
         cols, gates = cols + [tail], gates + [tail]
         stubs = [(tail, -STUB), (tail, STUB), (a[4], -2 * STUB), (b[4], 2 * STUB), (a[5], 0), (b[5], 0)]
         return mos(cname, a[0], a[1] / a[3], a[2], cols, gates, {a[5]: ("top", 0), b[5]: ("bottom", 0)}, stubs)
-    if "+" in entry:   # single fingers in series or in parallel, on one diffusion: their inner nodes need no wire
+    if "+" in entry:   # like devices in series or in parallel, on one diffusion: their inner nodes need no wire
         names = entry.split("+")
         kind, w, l, ng = DEV[names[0]][:4]
-        assert all(DEV[n][:4] == (kind, w, l, 1) for n in names), f"{entry}: a stack takes like single fingers"
+        assert all(DEV[n][:4] == (kind, w, l, ng) for n in names), f"{entry}: a stack takes like devices"
+        names = [n for k in range(ng) for n in (names if k % 2 == 0 else names[::-1])]   # fingers A B B A
         ends = [(DEV[n][4], DEV[n][6]) for n in names]
         joints = [sorted(set(p) & set(q), key=lambda net: net in SUPPLY) for p, q in zip(ends, ends[1:])]
         assert all(joints), f"{entry}: its devices share no diffusion"
@@ -257,7 +263,7 @@ def device(entry):
         outer = [net for net in dict.fromkeys(cols) if net not in SUPPLY and used(net)]
         stubs = spread(outer + [net for net in dict.fromkeys(cols) if net in SUPPLY] + list(dict.fromkeys(gates)))
         heads = {net: ("top", k) for k, net in enumerate(dict.fromkeys(gates))}
-        return mos(cname, kind, w, l, cols, gates, heads, stubs)
+        return mos(cname, kind, w / ng, l, cols, gates, heads, stubs)
     name, _, part = entry.partition(":")
     kind, w, l, ng, d, g, s = DEV[name]
     if part.endswith("~"):

@@ -37,12 +37,12 @@ XMpr2 reset lown vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMnr2 reset lown vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NOR latch, outp = NOR(reset, outn), outn = NOR(set, outp)
-XMq1 qa reset vdd vdd sg13_lv_pmos w=9u l=0.13u           ; sized for two NAND2 inputs, the test logic's buffer and 10 fF of wire
-XMq2 outp outn qa vdd sg13_lv_pmos w=9u l=0.13u
-XMq3 outp reset vss vss sg13_lv_nmos w=4u l=0.13u
-XMq4 outp outn vss vss sg13_lv_nmos w=4u l=0.13u
-XMq5 qb set vdd vdd sg13_lv_pmos w=9u l=0.13u
-XMq6 outn outp qb vdd sg13_lv_pmos w=9u l=0.13u
-XMq7 outn set vss vss sg13_lv_nmos w=4u l=0.13u
-XMq8 outn outp vss vss sg13_lv_nmos w=4u l=0.13u
+XMq1 qa reset vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2           ; sized for two NAND2 inputs, the test logic's buffer and 10 fF of wire
+XMq2 outp outn qa vdd sg13_lv_pmos w=9u l=0.13u ng=2
+XMq3 outp reset vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMq4 outp outn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMq5 qb set vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
+XMq6 outn outp qb vdd sg13_lv_pmos w=9u l=0.13u ng=2
+XMq7 outn set vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMq8 outn outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends
