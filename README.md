@@ -17,47 +17,56 @@ While clk is high the latch's reset switch holds x and y together and x - y foll
 
 ## Results
 
-The core (preamplifier, latch with its reset switch, output buffer) is drawn. Every bench of `signoff/girt.toml` simulates it from Magic's extraction, with the fingers that both halves share merged into one device each (`make merged`, see doc/notes/finger-merge-mismatch.md), beside the schematic trim DAC and bias. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`). Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. [doc/datasheet.md](doc/datasheet.md) sets them beside the schematic and the model. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+The core (preamplifier, latch with its reset switch, output buffer) is drawn. Every bench of `signoff/girt.toml` simulates it from Magic's extraction, with the fingers that both halves share merged into one device each (`make merged`, see doc/notes/finger-merge-mismatch.md), beside the schematic trim DAC and bias. The one exception is offset_sigma_schematic, which simulates the schematic netlists under each sample's mismatch header, because the specification names the schematic for the offset rows. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`) on commit 8770a64. Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. [doc/datasheet.md](doc/datasheet.md) sets them beside the schematic and the model. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | func, correct strobes of 8 | 8 | 8 | 8 | 8 | 8 | 8 |
-| delay at 2 mV, ns | ≤ 1.0 | 0.48 | 0.77 | 0.88 | 0.41 | 0.46 |
-| noise, mV rms, two-phase estimate from .noise | ≤ 0.35 | **0.38** | 0.35 | **0.51** | 0.32 | **0.41** |
-| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.28 | | | | |
-| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.20 | 0.16 | 0.21 | 0.16 | 0.21 |
+| delay at 2 mV, ns | ≤ 1.0 | 0.53 | 0.82 | 0.87 | 0.31 | 0.29 |
+| noise, mV rms, two-phase estimate from .noise | ≤ 0.35 | **0.37** | 0.35 | **0.51** | 0.33 | **0.42** |
+| offset sigma before trim, 40 seeds, mV | ≤ 5 | 3.61 | | | | |
+| offset after trim, worst of 40 seeds, mV | ≤ 0.5 | 0.18 | 0.16 | 0.23 | 0.20 | 0.21 |
 | largest trim step, mV | ≤ 0.5 | 0.38 | 0.35 | 0.47 | 0.34 | 0.43 |
 | trim span from mid code down, mV | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
 | trim span from mid code up, mV | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at threshold + 4 mV | 64 | 64 | 64 | 64 | 64 | 64 |
 | test-mode count at threshold - 4 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | power at mid code, mW | ≤ 1.6 | 1.52 | | | | |
-| model delay against the transistors at 2 mV, % | ≤ 15 | 1.9 | 1.7 | 3.0 | 5.0 | 4.5 |
+| model delay against the transistors at 2 mV, % | ≤ 15 | 1.5 | 1.1 | 1.1 | 0.9 | 3.2 |
 | reset conductance, clk high, uS | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
 | reset conductance, clk low, uS | < 0 | -1038 | -1049 | -878 | -1209 | -1015 |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | |
 | flow violations, setup and hold slack at slow and fast, ns | 0, ≥ 0, ≥ 0 | 0, 0.038, 0.069 | | | | |
-| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.90 | **1.01** | 0.59 | 0.98 |
-| error probability at 2 mV within 1.0 ns, model (stretch) | ≤ 1e-8 | | **1.2e-8** | **2.7e-3** | | |
+| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
+| error probability at 2 mV within 1.0 ns, model (stretch) | ≤ 1e-8 | | **3.4e-8** | **8.7e-4** | | |
 | *the project's own rows* | | | | | | |
 | preamplifier gain | 3.5 to 4.5 | **2.42** | **2.42** | **1.87** | **2.54** | **2.30** |
-| func with a 0.7 ns reset | 8 | **7** | **6** | **4** | 8 | **7** |
+| func with a 0.7 ns reset | 8 | **7** | **7** | **6** | 8 | **7** |
+| memory, spread of five thresholds, mV | ≤ 0.4 | **0.45** | 0.32 | **0.68** | 0.18 | **0.63** |
+| preamplifier settled fraction at the strobe after an overdrive | ≥ 0.95 | 0.984 | 0.989 | 0.967 | 1.007 | 0.984 |
+| delay at 2 mV with 15 % margin, ns | ≤ 0.85 | 0.53 | 0.82 | **0.87** | 0.31 | 0.29 |
+| offset sigma before trim on the schematic, 40 seeds, mV | ≤ 5 | **5.04** | | | | |
+| output buffer trip point above the reset level, mV | ≥ 80 | **26** | 126 | 101 | **-48** | **-84** |
 | reset switch ratio g_sw/(g_m/2) | ≥ 1.5 | 7.4 | 10.2 | 7.8 | 6.7 | 5.1 |
 | reset switch overdrive at balance, mV | ≥ 150 | 232 | 246 | 274 | 199 | 215 |
 | bias lines against 20 uA, worst, % | ±2 | -0.11 | -0.84 | -0.55 | 0.27 | 0.48 |
 | model trim step, mV | ≤ 0.5 | 0.36 | | | | |
 
-Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the locked delay row on the drawn core at the five corners, from Magic's own netlist (0.41 to 0.88 ns). The other headroom margins are met at every corner. All four planted faults are caught: the narrow reset switch by reset_hold on the extracted core, the input-finger swap by LVS, the DAC unit mirror drawn twice as wide by trim_step and by the model's trim step, and the 63-strobe frame by the logic bench.
+Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match, and the locked delay row on the drawn core at the five corners, from Magic's own netlist (0.29 to 0.87 ns). The other headroom margins are met at every corner. All four planted faults are caught: the narrow reset switch by reset_hold on the extracted core, the input-finger swap by LVS, the DAC unit mirror drawn twice as wide by trim_step and by the model's trim step, and the 63-strobe frame by the logic bench.
 
-The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound follows it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md).
+The output buffer no longer remembers the last decision. On the extracted core the threshold after a −4 mV preset strobe lies 0.04 to 0.06 mV from the one after +4 mV at every corner, against 0.47 to 0.66 mV on the schematic before, and what the memory row still sees comes from the ±125 mV presets, which the preamplifier and its followers do not recover from within a reset (doc/notes/output-buffer-memory.md). The buffer's skewed gates cannot keep their trip point 80 mV above the reset level at tt and the fast corners and still pull down in time at the slow ones (doc/notes/buffer-trip-point.md). The benches now load outp with the test logic's sg13g2_buf_8 as the flow places it, which the buffer was made faster for (doc/notes/func-ss-hot-outp-load.md).
 
-The last clean-clone run of `.ci/run` (a clone beside ../shared, `/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running) took 16 minutes 27 seconds of wall time on eight cores and 98 minutes of CPU, against a budget of 100 core-minutes. The run before it, of the same benches and searches, took 18 minutes 37 seconds and 112 minutes, so the budget is met with no margin and the machine's state moves the figure by about 14 %. The tester rows dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches and 5 test-mode trims make about 5,500 decisions, and a decision on the merged extracted core costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest), against 1.1 s on Magic's own netlist. The decision deck itself is unchanged, so the tester decides exactly as before (doc/notes/ci-cpu-budget.md).
+The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound, the memory and the schematic offset follow it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md), from the previous output buffer, and were not rerun.
+
+offset_sigma_schematic draws seeds 1 to 40 under the sign-off tool's sample headers. `make corners SEED=7` writes the same header line for line, so it draws seeds 7 to 46 of the same sequence, and seed N is the same circuit in both (seeds 1, 2 and 7 to 10 gave identical offsets). `make corners SEED=1` repeats the row's 40 seeds.
+
+The last clean-clone run of `.ci/run` (a clone beside ../shared, `/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running) took 10 minutes 12 seconds of wall time on eight cores and 69 minutes of CPU, against a budget of 100 core-minutes. The tester rows still dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches on each netlist, 5 memory searches and 5 test-mode trims make about 6,300 decisions. Each tester session and the trim DAC bench take their nodesets from one operating point at their start, so an operating point converges in about 40 Newton iterations where gmin stepping from scratch took some 160 (about 260 with the failing first Newton attempt, which is now skipped), and the points found are the same to about 1e-10 V (doc/notes/ci-cpu-budget.md).
 
 ## Layout
 
 ![girt_core](doc/girt_core_layout.png)
 
-`layout/girt_core.py` draws girt_core from the kit's sg13g2 PCells, 43.8 µm by 97.5 µm. The whole core is a mirror image about the reset switch, so x and y see the same devices and wires (26.1 and 26.0 fF of extracted wiring). From bottom to top it holds the latch tail, the preamplifier tail, the input pair, the loads and followers, the latch and the output buffer. The input pair is common centroid (ABBA in two-finger units) with a dummy at each end. Every device size sits in one table at the top of the script, and every port, x and y included, is labelled on metal.
+`layout/girt_core.py` draws girt_core from the kit's sg13g2 PCells, 43.8 µm by 98.7 µm. The whole core is a mirror image about the reset switch, so x and y see the same devices and wires (26.5 and 26.4 fF of extracted wiring). From bottom to top it holds the latch tail, the preamplifier tail, the input pair, the loads and followers, the latch and the output buffer, whose two rows hang from the channel between them so that the small devices reach it on short stubs. The input pair is common centroid (ABBA in two-finger units) with a dummy at each end. Every device size sits in one table at the top of the script, and every port, x and y included, is labelled on metal.
 
 ## Getting started
 

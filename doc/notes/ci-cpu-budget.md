@@ -1,6 +1,6 @@
 # The CI run's CPU time
 
-A clean-clone run of `.ci/run` must stay under 100 core-minutes. It took 247 once every bench ran on the extracted core. With the changes below it took 112 (18 minutes 37 seconds on eight cores) and then, on the same benches and searches, 98 (16 minutes 27 seconds), both with `/usr/bin/time -v bash .ci/run`, an empty HOME and nothing else running. The budget is met, with no margin, and the machine's state moves the figure by about 14 %.
+A clean-clone run of `.ci/run` must stay under 100 core-minutes. The latest run took 69 core-minutes (10 minutes 12 seconds on eight cores, commit 8770a64), after the operating points below were made cheaper. It took 247 once every bench ran on the extracted core. With the changes below it took 112 (18 minutes 37 seconds on eight cores) and then, on the same benches and searches, 98 (16 minutes 27 seconds), both with `/usr/bin/time -v bash .ci/run`, an empty HOME and nothing else running. The budget is met, with no margin, and the machine's state moves the figure by about 14 %.
 
 ## Where it goes
 
@@ -22,3 +22,14 @@ The tester rows make about 5,500 decisions: 200 trims at the five corners, 80 dr
 ## What is left
 
 The decision deck must decide exactly as it does, so its steps and tolerances stay. The harness must load the outputs with the real NAND2 gates, and the trim DAC, bias and gates add 66 devices to the core's 84 in every decision. The counts are set by the specification (40 seeds at five corners for the trim, 20 at four for the drift). The CPU time also depends on how many runs share the machine: a trim at tt cost 0.55 s a decision with four runs at once and 0.61 to 0.71 s with eight to ten. On two cores the run would take about an hour.
+
+## Operating points
+
+The output buffer with its clocked gates made every operating point of the comparator fail its first Newton attempt: ngspice spent about 100 iterations on it, then found the point by gmin stepping in some 160 more, where the earlier buffer's converged at once. A decision's transient and every threshold of the trim DAC bench start from one. Two changes took most of that back, and neither moves a decision:
+
+| change | result |
+|---|---|
+| `option noopiter` in every tester session, so gmin stepping starts at once | 257 iterations down to 156, the same point to the last digit printed |
+| nodesets from one operating point at the start of each tester session and of the trim DAC bench, set with alterparam and a reset (benches/nodesets.cir) | 43 iterations an operating point after a reset that costs about 0.4 s of CPU, the same point to about 1e-10 V; the trim DAC bench runs in 17 s instead of 50 s at tt |
+
+Six trims at three corners and three offset searches gave the same codes and residuals with and without them. CPU times on this machine moved by up to a factor of two between identical runs while the work was done, so the iteration counts, not the times, decided each change.
