@@ -32,4 +32,4 @@ The output buffer with its clocked gates made every operating point of the compa
 | `option noopiter` in every tester session, so gmin stepping starts at once | 257 iterations down to 156, the same point to the last digit printed |
 | nodesets from one operating point at the start of each tester session and of the trim DAC bench, set with alterparam and a reset (benches/nodesets.cir) | 43 iterations an operating point after a reset that costs about 0.4 s of CPU, the same point to about 1e-10 V; the trim DAC bench runs in 17 s instead of 50 s at tt |
 
-Six trims at three corners and three offset searches gave the same codes and residuals with and without them. CPU times on this machine moved by up to a factor of two between identical runs while the work was done, so the iteration counts, not the times, decided each change.
+Six trims at three corners and three offset searches gave the same codes and residuals with and without the nodesets, and two trims at ss_cold the same with and without noopiter. CPU times on this machine moved by up to a factor of two between identical runs while the work was done, so the iteration counts, not the times, decided each change.
