@@ -4,7 +4,7 @@ Girt is the fine comparator for the second stage of a 10-bit, ±0.5 V two-step s
 
 ![girt_core layout](girt_core_layout.png)
 
-The drawn core (preamplifier, latch with its reset switch and output buffer) is 43.8 µm by 97.5 µm. The trim DAC, the bias and the test logic sit beside it.
+The drawn core (preamplifier, latch with its reset switch and output buffer) is 43.8 µm by 98.7 µm. The trim DAC, the bias and the test logic sit beside it.
 
 ## Operation
 
@@ -71,56 +71,71 @@ Here v is the input above the threshold, and v_meta is the smallest input that r
 
 ## Results
 
-Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` (`signoff run signoff/girt.toml`), which simulates the drawn core from Magic's extraction with its shared fingers merged, beside the schematic trim DAC and bias. *Schematic* is `signoff sim signoff/girt.toml BENCH --schematic --corner C` on the same commit's circuits. *Model* is the model bench (`python3 -m girt.model bench` through signoff), whose parameters come from block runs on the netlist named. The test-mode, trim, drift and logic rows ran on the extracted core only.
+Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` on commit 8770a64 (`signoff run signoff/girt.toml`), which simulates the drawn core from Magic's extraction with its shared fingers merged, beside the schematic trim DAC and bias. *Schematic* is `signoff sim signoff/girt.toml BENCH --schematic --corner C` on the same commit's circuits. *Model* is the model bench (`python3 -m girt.model bench` through signoff), whose parameters come from block runs on the netlist named. The test-mode, trim, drift, memory and logic rows ran on the extracted core only.
 
 | quantity | run | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | correct strobes of 8 (func) | extracted | 8 | 8 | 8 | 8 | 8 | 8 |
 | | schematic | | 8 | 8 | 8 | 8 | 8 |
-| delay at 2 mV, ns | model, extracted blocks | | 0.493 | 0.785 | 0.906 | 0.428 | 0.483 |
-| | extracted | ≤ 1.0 | 0.485 | 0.772 | 0.880 | 0.408 | 0.462 |
-| | model, schematic blocks | | 0.503 | 0.752 | 0.862 | 0.404 | 0.458 |
-| | schematic | | 0.491 | 0.739 | 0.837 | 0.372 | 0.425 |
-| model delay error, % | extracted | ≤ 15 | 1.9 | 1.7 | 3.0 | 5.0 | 4.5 |
-| | schematic | | 2.5 | 1.7 | 3.0 | 8.4 | 7.8 |
-| noise, two-phase estimate, mV rms | extracted | ≤ 0.35 | **0.38** | 0.35 | **0.51** | 0.32 | **0.41** |
-| | schematic | | **0.39** | **0.37** | **0.54** | 0.34 | **0.43** |
-| error probability at 2 mV within 1.0 ns (model, stretch) | extracted blocks | ≤ 1e-8 | | **1.2e-8** | **2.7e-3** | | |
-| offset sigma before trim, 40 seeds, mV | extracted | ≤ 5 | 3.28 | | | | |
-| | schematic | | 4.90 | | | | |
-| offset after trim, worst of 40 seeds, mV | extracted | ≤ 0.5 | 0.20 | 0.16 | 0.21 | 0.16 | 0.21 |
+| delay at 2 mV, ns | model, extracted blocks | | 0.536 | 0.831 | 0.879 | 0.304 | 0.282 |
+| | extracted | ≤ 1.0 | 0.528 | 0.822 | 0.869 | 0.306 | 0.291 |
+| | model, schematic blocks | | 0.496 | 0.737 | 0.787 | 0.286 | 0.269 |
+| | schematic | | 0.486 | 0.729 | 0.776 | 0.287 | 0.275 |
+| model delay error, % | extracted | ≤ 15 | 1.5 | 1.1 | 1.1 | 0.9 | 3.2 |
+| | schematic | | 2.2 | 1.1 | 1.4 | 0.4 | 1.9 |
+| noise, two-phase estimate, mV rms | extracted | ≤ 0.35 | **0.37** | 0.35 | **0.51** | 0.33 | **0.42** |
+| | schematic | | **0.39** | **0.37** | **0.54** | 0.35 | **0.44** |
+| error probability at 2 mV within 1.0 ns (model, stretch) | extracted blocks | ≤ 1e-8 | | **3.4e-8** | **8.7e-4** | | |
+| offset sigma before trim, 40 seeds, mV | extracted | ≤ 5 | 3.61 | | | | |
+| | schematic | ≤ 5 | **5.04** | | | | |
+| offset after trim, worst of 40 seeds, mV | extracted | ≤ 0.5 | 0.18 | 0.16 | 0.23 | 0.20 | 0.21 |
 | largest trim step, mV | extracted and schematic | ≤ 0.5 | 0.38 | 0.35 | 0.47 | 0.34 | 0.43 |
 | mean trim step, mV | model | | 0.36 | 0.33 | 0.45 | 0.33 | 0.42 |
 | trim span down from mid code, mV | extracted and schematic | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
 | trim span up from mid code, mV | extracted and schematic | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at +4 mV and −4 mV | extracted | 64 and 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 |
-| drift of a 27 °C trim, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.90 | **1.01** | 0.59 | 0.98 |
+| drift of a 27 °C trim, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
+| memory, spread of five thresholds, mV | extracted | ≤ 0.4 | **0.45** | 0.32 | **0.68** | 0.18 | **0.63** |
+| settled fraction at the strobe after an overdrive | extracted | ≥ 0.95 | 0.984 | 0.989 | 0.967 | 1.007 | 0.984 |
 | power at mid code, mW | extracted | ≤ 1.6 | 1.52 | | | | |
-| | schematic | | 1.52 | 1.20 | 1.26 | 1.83 | 1.90 |
+| | schematic | | 1.51 | 1.22 | 1.27 | 1.78 | 1.86 |
 | reset conductance, clk high, µS | extracted | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
 | reset conductance, clk low, µS | extracted | < 0 | −1038 | −1049 | −878 | −1209 | −1015 |
 
-Figures in bold miss their limit. The trim DAC and its bench are schematic in both runs and the DC figures of the core agree to four digits, so the step and span rows are the same on both. Power is held at tt only, and the schematic row shows the other corners for reference. The logic bench found no failure in 17,592 strobes with the model's offset (0.19 mV) and noise (0.38 mV) at tt, and the reset test no unknown output. The test logic routes through the kit's OpenROAD flow with no violation, a worst setup slack of 0.038 ns and a worst hold slack of 0.069 ns over its slow and fast corners with a 5 % derate.
+Figures in bold miss their limit. The trim DAC and its bench are schematic in both runs and the DC figures of the core agree to four digits, so the step and span rows are the same on both. Power is held at tt only, and the schematic row shows the other corners for reference. The logic bench found no failure in 17,592 strobes with the model's offset and noise at tt, and the reset test no unknown output. The test logic routes through the kit's OpenROAD flow with no violation, a worst setup slack of 0.038 ns and a worst hold slack of 0.069 ns over its slow and fast corners with a 5 % derate. dec's minimum input delay in the flow, 0.13 ns, lies under the fastest strobe-to-outp delay of the drawn core, 0.155 ns (outp falling at ff_cold with a 150 mV input, a run of the delay deck outside CI).
+
+The memory bench finds the threshold of a strobe from rest and of a strobe after a preset strobe at +4, −4, +125 and −125 mV, each decided at x − y just before clk rises. On the extracted core:
+
+| threshold, mV | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| from rest | 0.305 | 0.305 | 0.383 | 0.273 | 0.320 |
+| after +4 mV | 0.335 | 0.315 | 0.413 | 0.303 | 0.350 |
+| after −4 mV | 0.275 | 0.275 | 0.353 | 0.263 | 0.290 |
+| after +125 mV | 0.080 | 0.135 | 0.038 | 0.183 | 0.010 |
+| after −125 mV | 0.530 | 0.455 | 0.718 | 0.363 | 0.635 |
+
+The preamplifier's capacitance at pp is 143 fF at tt and 155 fF at ss_hot, and its time constant 139 and 148 ps (settling bench, extracted core).
 
 The model's parameters at each corner, from the same clean-clone run:
 
 | corner | τ, ps | G | t_0, ps | offset at mid code, mV | σ_n, mV | v_meta, mV |
 |---|---|---|---|---|---|---|
-| tt | 64.7 | 3.10 | −18.3 | 0.189 | 0.375 | 0.0007 |
-| ss_cold | 63.4 | 2.85 | −16.4 | 0.174 | 0.348 | 0.062 |
-| ss_hot | 83.0 | 2.38 | −15.8 | 0.234 | 0.513 | 0.570 |
-| ff_cold | 49.4 | 3.22 | −20.6 | 0.170 | 0.324 | 0.0000 |
-| ff_hot | 61.1 | 3.23 | −20.6 | 0.215 | 0.414 | 0.0004 |
+| tt | 60.3 | 3.10 | −18.1 | 0.189 | 0.373 | 0.0008 |
+| ss_cold | 62.8 | 2.85 | −16.3 | 0.174 | 0.348 | 0.124 |
+| ss_hot | 80.4 | 2.38 | −15.7 | 0.234 | 0.514 | 0.390 |
+| ff_cold | 47.9 | 3.22 | −20.3 | 0.170 | 0.330 | 0.0000 |
+| ff_hot | 59.5 | 3.23 | −20.2 | 0.215 | 0.421 | 0.0000 |
 
 A negative t_0 means the reset conductance changes sign before clk reaches half supply.
 
 ## Known limits
 
-- **Noise.** The two-phase estimate reads 0.32 to 0.51 mV against 0.35 mV, over the limit at tt, ss_hot and ff_hot. The latch's noise is referred through a preamplifier gain of 1.9 to 2.5, not the four the plan aimed at, because every variant with more gain lost the strobe after a 125 mV overdrive.
-- **Noise in transient.** With seeded device noise sources in a transient (`make noise-check`, doc/notes/noise-transient.md), the probit fit of the counts gives 0.369 ± 0.045 mV at ss_hot and 0.273 ± 0.033 mV at tt. That lies within one standard error of the root-sum-square estimate (0.403 and 0.296 mV) and more than three below the row's sum (0.513 and 0.375 mV), so the row's figure is likely pessimistic.
-- **Memory.** A decision shifts the next threshold. At ss_hot the threshold lies at 0.90 mV after a low decision and at −0.16 mV after a high one, about 1.1 mV apart, and at tt at 0.52 mV after a low one, against 0.38 and 0.30 mV for a single strobe from rest (the same transient check). The tester's searches strobe once from rest, so the trim and offset rows do not see this, but the test mode counts 64 consecutive strobes at one input and its counts include it.
-- **Error probability.** At ss_hot the 2 mV delay of 0.88 ns leaves little time, so an input 0.57 mV above the threshold is the smallest that resolves within 1.0 ns, and with σ_n of 0.51 mV the model gives 2.7e-3.
-- **Reset time.** With the reset phase cut to 0.7 ns, the strobes after a 125 mV overdrive decide wrong at four corners (4 to 7 of 8 correct). At the 0.95 ns of a 500 MHz clock with 50 ps edges every strobe is correct.
-- **Offset and the mismatch model.** The kit draws one length and width error for each device line, however many fingers it has. The schematic's multi-finger lines give an offset sigma of 4.90 mV, and the extracted core, where every matched finger has its own line, 3.28 mV. A production lot may sit between the two.
-- **Load on outp.** The benches load outp and outn with two sg13g2_nand2_1 inputs and 10 fF. The routed test logic puts an sg13g2_buf_8 on dec, which adds about 8.6 fF to outp that the benches do not include.
-- **Drift.** The trim DAC's unit current is mirrored from the bias, so the step does not track the preamplifier's g_m, and a 27 °C trim drifts by up to 1.01 mV at ss_hot (stretch row).
+- **Noise.** The two-phase estimate reads 0.33 to 0.51 mV against 0.35 mV, over the limit at tt, ss_hot and ff_hot. The latch's noise is referred through a preamplifier gain of 1.9 to 2.5, not the four the plan aimed at, because every variant with more gain lost the strobe after a 125 mV overdrive.
+- **Noise in transient.** With seeded device noise sources in a transient (`make noise-check`, doc/notes/noise-transient.md), the probit fit of the counts gives 0.369 ± 0.045 mV at ss_hot and 0.273 ± 0.033 mV at tt. That lies within one standard error of the root-sum-square estimate (0.403 and 0.296 mV) and more than three below the row's sum (0.513 and 0.375 mV), so the row's figure is likely pessimistic. That run predates the present output buffer and was not repeated.
+- **Memory.** After a strobe at ±125 mV the next threshold moves by up to ±0.34 mV at ss_hot on the extracted core, a spread of 0.68 mV with the threshold from rest, because the preamplifier and its followers do not recover from the overdrive within a reset. After ±4 mV strobes the threshold moves by 0.01 to 0.03 mV, slightly against the last decision. The tester's searches strobe once from rest, so the trim and offset rows do not see this, but the test mode and the ADC decide every sample after another.
+- **Held output below v_meta.** The output buffer sets its latch only while clk is low, so a strobe that has not resolved when clk rises leaves the last decision on outp. At ss_hot an input within 0.39 mV of the threshold does not resolve within 1.0 ns (the model's v_meta), so such a strobe repeats the last decision at the output, a hysteresis of about ±0.4 mV that the encoder and girt_test see and the memory row, read at x − y, does not.
+- **Error probability.** At ss_hot the 2 mV delay of 0.87 ns leaves little time, and with σ_n of 0.51 mV the model gives 8.7e-4 at 2 mV within 1.0 ns. At ss_cold it gives 3.4e-8.
+- **Reset time.** With the reset phase cut to 0.7 ns, the strobes after a 125 mV overdrive decide wrong at four corners (6 or 7 of 8 correct). At the 0.95 ns of a 500 MHz clock with 50 ps edges every strobe is correct.
+- **Offset and the mismatch model.** The kit draws one length and width error for each device line, however many fingers it has. The schematic's multi-finger lines give an offset sigma of 5.04 mV over seeds 1 to 40, over the 5 mV limit, and the extracted core, where every matched finger has its own line, 3.61 mV. A production lot may sit between the two.
+- **Trip point of the output buffer.** Its skewed gates' trip point lies 26 mV above the reset level of x and y at tt and 48 to 84 mV below it at the fast corners, against the 80 mV above that the plan asks. Their outputs are held at the supply through the reset, so it costs no memory, but at the fast corners both gates start to fall at each strobe until the losing node has fallen, and a pair of keepers holds the losing side up (doc/notes/buffer-trip-point.md).
+- **Drift.** The trim DAC's unit current is mirrored from the bias, so the step does not track the preamplifier's g_m. A 27 °C trim drifts by up to 0.93 mV at ss_cold (stretch row, met).
