@@ -71,8 +71,11 @@ pex: layout
 	signoff extract signoff/girt_core.toml girt_core
 	$(MERGE)
 	signoff run signoff/girt_core.toml
-	@for bench in func delay noise; do \
-	    signoff sim $(CONFIG) $$bench --corner tt --out build/pex_tt/$$bench | head -2 || exit 1; \
+	@# a missed row makes signoff sim exit non-zero, so each run is checked by the figures it prints
+	@mkdir -p build/pex_tt; for bench in func delay noise; do \
+	    signoff sim $(CONFIG) $$bench --corner tt --out build/pex_tt/$$bench > build/pex_tt/$$bench.txt || true; \
+	    head -2 build/pex_tt/$$bench.txt; \
+	    grep -Eq "^$$bench tt: [a-z_0-9]+=[-+0-9.]" build/pex_tt/$$bench.txt || exit 1; \
 	done
 
 # The model at one corner from its block runs, then its delay and error probability at VIN above the threshold
@@ -90,7 +93,7 @@ memory-nodes:
 	# signoff sim exits non-zero when the row misses, so the run is checked by the figures it prints
 	signoff sim $(CONFIG) memory --corner $(CORNER) --schematic --out build/memory_$(CORNER) > build/memory_$(CORNER).txt || true
 	cat build/memory_$(CORNER).txt
-	grep -q '^memory $(CORNER): .*spread_mv=' build/memory_$(CORNER).txt
+	grep -Eq '^memory $(CORNER): .*spread_mv=[-+0-9.]' build/memory_$(CORNER).txt
 	mkdir -p build/memory_$(CORNER)/nodes
 	SIGNOFF_HEADER=$(CURDIR)/$(MEMORY_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(MEMORY_RUN)/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/memory_$(CORNER)/nodes SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(MEMORY_RUN)/header.spice) \
