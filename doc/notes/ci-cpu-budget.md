@@ -2,7 +2,7 @@
 
 A clean-clone run of `.ci/run` must stay under 100 core-minutes. The latest run took 69 core-minutes (10 minutes 12 seconds on eight cores, commit 8770a64), after the operating points below were made cheaper. It took 247 once every bench ran on the extracted core. With the changes below it took 112 (18 minutes 37 seconds on eight cores) and then, on the same benches and searches, 98 (16 minutes 27 seconds), both with `/usr/bin/time -v bash .ci/run`, an empty HOME and nothing else running. The budget is met, with no margin, and the machine's state moves the figure by about 14 %.
 
-## Where it goes
+## Where it went in the 112-minute run
 
 The tester rows make about 5,500 decisions: 200 trims at the five corners, 80 drift searches, 40 offset searches and 5 test-mode trims. Each decision is one transient of the decision deck, stopped once the decision is final, and costs 0.58 to 0.93 s of CPU with eight runs at once (ss_cold is the slowest, because its output buffer is slow and the run goes on until the outputs settle). That is about 65 of the 112 minutes of the slower run. The test-mode frames take about 8, the deck benches about 10 (both estimated from single runs), and the model, logic, flow, faults, layout, extraction and tests the rest.
 
