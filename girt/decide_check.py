@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import re
 import shutil
 import statistics
 import sys
@@ -163,6 +164,13 @@ def snapshot(folder: Path, candidate: Deck, extracted: Path | None = None) -> tu
         raise CheckError(f"{candidate.fragment} is missing")
     copy = Deck("candidate", folder / "candidate.cir", candidate.tran, candidate.early_stop)
     shutil.copyfile(candidate.fragment, copy.fragment)
+    # ngspice finds a fragment's own includes beside it, so they travel with the copy
+    for name in re.findall(r"(?im)^\s*\.include\s+['\"]?([^'\"\s/]+)['\"]?\s*$", copy.fragment.read_text()):
+        source = candidate.fragment.parent / name
+        if not source.is_file():
+            raise CheckError(f"{candidate.fragment} includes {name}, which is missing")
+        shutil.copyfile(source, folder / name)
+        digest.update(name.encode() + source.read_bytes())
     return Circuit(netlist, includes), reference, copy, digest.hexdigest()[:12]
 
 

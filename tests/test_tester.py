@@ -578,6 +578,9 @@ def test_comparison_snapshot(tmp_path):
     assert all(tmp_path in path.parents for path in circuit.includes if path.name != tester.STANDARD_CELLS.name)
     assert reference.fragment.read_text() == decide_check.REFERENCE_FRAGMENT and not reference.early_stop
     assert candidate.fragment.read_text() == tester.FRAGMENT.read_text() and candidate.early_stop
+    # the fragment's nodesets come along beside it
+    assert (candidate.fragment.parent / "nodesets.cir").read_text() == (ROOT / "benches" / "nodesets.cir").read_text()
+    assert len(tester.nodeset_starts(candidate.fragment)) == 9
 
     extracted = tmp_path / "cells.spice"
     extracted.write_text("* extracted core\n")
@@ -748,3 +751,10 @@ def test_breakpoints_end_before_the_run(tmp_path):
     assert len(commands) == 2 and all("when time lt 2.43e-09" in command for command in commands)
     with pytest.raises(tester.TesterError, match="not a tran command"):
         tester.before_end("op")
+
+
+def test_comparison_snapshot_refuses_a_missing_include(tmp_path):
+    fragment = tmp_path / "decide.cir"
+    fragment.write_text("* decide\n.include lost.cir\n")
+    with pytest.raises(decide_check.CheckError, match="lost.cir"):
+        decide_check.snapshot(tmp_path / "run", decide_check.Deck("candidate", fragment, tester.TRAN, True))
