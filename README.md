@@ -120,7 +120,7 @@ The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero in
 | layout/ | the script that draws girt_core |
 | benches/ | ngspice decks, the shared harness, the tester's one-strobe fragment and the logic testbenches in logic/ |
 | rtl/ | girt_test in SystemVerilog and its d_cosim wrapper |
-| girt/ | the tester procedure, the ngspice driver, the model, the probit fit, the test-mode and logic benches, the finger merge, the plots, the crossings run and the decision-deck check |
+| girt/ | the tester procedure, the ngspice driver, the model, the probit fit, the test-mode, memory and logic benches, the offset sweep and its schematic bench, the finger merge, the plots, the crossings run and the decision-deck check |
 | flow/ | the OpenROAD flow script for girt_test, its SDC and configuration |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, stand-in blocks in cases/ and the planted faults in faults/ |
