@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import hashlib
-import re
 import shutil
 import statistics
 import sys
@@ -13,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from girt import offsets, tester
+from girt import offsets, spice, tester
 
 ROOT = tester.ROOT
 CONFIG = ROOT / "signoff" / "girt.toml"
@@ -165,7 +164,7 @@ def snapshot(folder: Path, candidate: Deck, extracted: Path | None = None) -> tu
     copy = Deck("candidate", folder / "candidate.cir", candidate.tran, candidate.early_stop)
     shutil.copyfile(candidate.fragment, copy.fragment)
     # ngspice finds a fragment's own includes beside it, so they travel with the copy
-    for name in re.findall(r"(?im)^\s*\.include\s+['\"]?([^'\"\s/]+)['\"]?\s*$", copy.fragment.read_text()):
+    for name in (name for name in spice.included(copy.fragment.read_text()) if "/" not in name):
         source = candidate.fragment.parent / name
         if not source.is_file():
             raise CheckError(f"{candidate.fragment} includes {name}, which is missing")

@@ -7,7 +7,6 @@ import os
 import re
 import statistics
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -167,18 +166,11 @@ def sweep(options: argparse.Namespace) -> int:
 
 
 def bench(options: argparse.Namespace) -> int:
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise OffsetError(f"{' and '.join(missing)} must be set")
-    header = Path(os.environ["SIGNOFF_HEADER"])
+    setup = spice.Setup.from_environment()
+    header, folder, vdd = setup.header, setup.folder, setup.vdd
     seed = header_seed(header)
     if os.environ.get("SIGNOFF_SEED") and os.environ["SIGNOFF_SEED"] != str(seed):
         raise OffsetError(f"the header {header} draws seed {seed}, where SIGNOFF_SEED is {os.environ['SIGNOFF_SEED']}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="girt_offsets_")).resolve()
-    try:
-        vdd = float(os.environ.get("SIGNOFF_VDD") or tester.DEFAULT_VDD)
-    except ValueError:
-        raise OffsetError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
 
     # The sign-off netlist holds the extracted core once it is drawn, and the specification names the
     # schematic for the offset. So we simulate the schematic, and read the sign-off netlist only to
@@ -186,7 +178,7 @@ def bench(options: argparse.Namespace) -> int:
     # bench that never reads it.
     folder.mkdir(parents=True, exist_ok=True)
     schematic = write_schematic(folder, tuple(options.netlist))
-    check_cells(schematic, Path(os.environ["SIGNOFF_NETLIST"]))
+    check_cells(schematic, setup.netlist)
     includes = tester.levels_missing_from(options.fragment) if options.levels else ()
     result = offset(header, schematic, folder, vdd, options.fragment, includes)
     print(f"vos_mv = {result.vos * 1e3:.4f}", flush=True)

@@ -230,6 +230,11 @@ def figures(lines: list[str], required: list[str], task: str) -> dict[str, float
     return values
 
 
+def included(text: str) -> list[str]:
+    """The files that a deck's .include lines name, as written."""
+    return _INCLUDE.findall(text)
+
+
 def subcircuits(text: str) -> set[str]:
     return {name.lower() for name in _SUBCKT.findall(text)}
 

@@ -517,13 +517,11 @@ def nodeset_starts(fragment: Path) -> list[tuple[str, str]]:
         lines = fragment.read_text().splitlines()
     except OSError:
         return []
-    for line in list(lines):
-        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
-        if match:
-            try:
-                lines += (fragment.parent / match[1]).read_text().splitlines()
-            except OSError:
-                pass
+    for name in spice.included("\n".join(lines)):
+        try:
+            lines += (fragment.parent / name).read_text().splitlines()
+        except OSError:
+            pass
     starts, in_nodeset = [], False
     for line in lines:
         if re.match(r"(?i)\s*\.nodeset\b", line):
