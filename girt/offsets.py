@@ -81,27 +81,6 @@ def header_seed(header: Path) -> int:
     return int(seeds[0])
 
 
-def ports(text: str) -> dict[str, list[str]]:
-    """The ports of each subcircuit, by name."""
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    found = {}
-    for line in lines:
-        words = line.lower().split()
-        if len(words) > 1 and words[0] == ".subckt":
-            names = []
-            for word in words[2:]:
-                if "=" in word or word == "params:":
-                    break
-                names.append(word)
-            found[words[1]] = names
-    return found
-
-
 def write_schematic(folder: Path, netlists: tuple[Path, ...] = SCHEMATIC) -> Path:
     """The schematic netlists in one file, in the order given."""
     texts = []
@@ -118,12 +97,12 @@ def write_schematic(folder: Path, netlists: tuple[Path, ...] = SCHEMATIC) -> Pat
 def check_cells(schematic: Path, netlist: Path) -> None:
     """Each cell of the sign-off netlist must have a schematic with the same ports in the same order."""
     try:
-        signed = ports(Path(netlist).read_text())
+        signed = spice.subcircuit_ports(Path(netlist).read_text())
     except OSError as error:
         raise OffsetError(f"cannot read $SIGNOFF_NETLIST {netlist}: {error}") from None
     if not signed:
         raise OffsetError(f"$SIGNOFF_NETLIST {netlist} defines no subcircuit")
-    drawn = ports(Path(schematic).read_text())
+    drawn = spice.subcircuit_ports(Path(schematic).read_text())
     for name, names in signed.items():
         if name not in drawn:
             raise OffsetError(f"the cell {name} of {netlist} has no schematic")

@@ -239,6 +239,27 @@ def subcircuits(text: str) -> set[str]:
     return {name.lower() for name in _SUBCKT.findall(text)}
 
 
+def subcircuit_ports(text: str) -> dict[str, list[str]]:
+    """The ports of each subcircuit, by name, both in lower case."""
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    found = {}
+    for line in lines:
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt":
+            names = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                names.append(word)
+            found[words[1]] = names
+    return found
+
+
 def compose(deck: Path, header: Path, netlist: Path, replacements: dict[str, str] | None = None,
             libraries: tuple[Path, ...] = (STANDARD_CELLS,)) -> str:
     """A deck with the sign-off tool's header and cells in place of its own copies of the cells.

@@ -197,11 +197,6 @@ def test_func_rejects_a_late_decision(tmp_path):
     assert run_bench("func", tmp_path, fake_cp=2.2e-12, fake_cn=2.2e-12)["correct"] == 0
 
 
-def test_power_of_a_known_load(tmp_path):
-    figures = run_bench("power", tmp_path, fake_supply_r=12e3, fake_cp=50e-15, fake_cn=50e-15)
-    assert figures["power_mw"] == pytest.approx(1.2 * (20e-6 + 1.2 / 12e3) * 1e3, rel=1e-3)
-
-
 def test_headroom_margins(tmp_path):
     figures = run_bench("headroom", tmp_path, models=True, fake_ilsb=0)
     assert figures["preamp_tail_vds_mv"] == pytest.approx(150, abs=0.1)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from girt import offsets
+from girt import offsets, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOY = ROOT / "tests" / "cases" / "toy_comparator.cir"
@@ -82,12 +82,12 @@ def test_header_without_its_draw_is_refused(tmp_path, change, message):
 
 def test_ports_read_continuations_and_stop_at_parameters():
     text = ".SUBCKT Cell a b\n+ c d params: w=1u\nr1 a b 1k\n.ends\n.subckt other x y l=2u\n.ends\n"
-    assert offsets.ports(text) == {"cell": ["a", "b", "c", "d"], "other": ["x", "y"]}
+    assert spice.subcircuit_ports(text) == {"cell": ["a", "b", "c", "d"], "other": ["x", "y"]}
 
 
 def test_project_schematic_has_the_sign_off_cells(tmp_path):
     schematic = offsets.write_schematic(tmp_path)
-    cells = offsets.ports(schematic.read_text())
+    cells = spice.subcircuit_ports(schematic.read_text())
     assert list(cells)[:2] == ["girt_bias", "girt_trimdac"] and list(cells)[-1] == "girt_core"
     netlist = tmp_path / "signoff.spice"
     netlist.write_text(".subckt girt_core inp inn pp pn x y clk outp outn vbn vbp vdd vss\n.ends\n")
@@ -171,7 +171,7 @@ def test_bench_and_sweep_draw_the_same_seed(tmp_path):
     folder = tmp_path / "bench"
     folder.mkdir()
     (folder / "header.spice").write_text(offsets.header_text(3))
-    cells = offsets.ports(offsets.write_schematic(tmp_path).read_text())
+    cells = spice.subcircuit_ports(offsets.write_schematic(tmp_path).read_text())
     (folder / "signoff.spice").write_text("".join(f".subckt {name} {' '.join(cells[name])}\n.ends\n"
                                                   for name in ("girt_bias", "girt_trimdac", "girt_core"))
                                           + "xbroken a b nosuchcell\n")
