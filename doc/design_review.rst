@@ -202,3 +202,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - Each side is now a skewed NAND of its latch node and clk inverted, with its foot at the output, the node under the foot pulled to vss and the output held at vdd while clk is high, then an inverter into the NOR latch, so no buffer node floats or keeps the last decision. The trip point at least 80 mV above the reset level is a row of the project's own. The equaliser takes the preamplifier's part.
      - memory at every corner (the buffer's part is gone, doc/notes/output-buffer-memory.md), and buffer_trip_margin, which misses at tt and the fast corners because no static gate holds it there and still pulls down in time at the slow ones (doc/notes/buffer-trip-point.md).
+   * - 39
+     - tt, test low. Every flop and clock inverter of girt_test toggled at each strobe, and no bench counted it: 2.10 mW in all.
+     - high
+     - Clock gate on the frame logic, dec gated, no clock buffers on clk.
+     - power (doc/notes/test-logic-power.md).

@@ -27,10 +27,14 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
 # clock tree
-# Liberty's fanout limit of 8 binds the tree too, so leaf clusters hold at
-# most 8 sinks and the root is buffered every 100 um.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Only the gated frame clock gets a tree. clk drives nothing but the clock
+# inverters of the synchroniser and the gate, and buffers there would toggle at
+# every strobe while test is low. Latency balancing is off for the same reason,
+# because it pads the ungated side to the gated tree's latency. Liberty's
+# fanout limit of 8 binds the tree too, so leaf clusters hold at most 8 sinks
+# and the root is buffered every 100 um.
+export CTS_ARGS = -clk_nets frame_clk -no_insertion_delay -sink_clustering_enable \
+    -sink_clustering_size 8 -distance_between_buffers 100 -repair_clock_nets
 
 # routing
 # The platform's tracks miss the cells' pin grid. Our own tracks and a

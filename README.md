@@ -31,12 +31,12 @@ The core (preamplifier, latch with its reset switch, output buffer) is drawn. Ev
 | trim span from mid code up, mV | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at threshold + 4 mV | 64 | 64 | 64 | 64 | 64 | 64 |
 | test-mode count at threshold - 4 mV | 0 | 0 | 0 | 0 | 0 | 0 |
-| power at mid code, mW | ≤ 1.6 | 1.52 | | | | |
+| power at mid code with the idle test logic, mW | ≤ 1.6 | 1.57 | | | | |
 | model delay against the transistors at 2 mV, % | ≤ 15 | 1.5 | 1.1 | 1.1 | 0.9 | 3.2 |
 | reset conductance, clk high, uS | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
 | reset conductance, clk low, uS | < 0 | -1038 | -1049 | -878 | -1209 | -1015 |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | |
-| flow violations, setup and hold slack at slow and fast, ns | 0, ≥ 0, ≥ 0 | 0, 0.038, 0.069 | | | | |
+| flow violations, setup and hold slack at slow and fast, ns | 0, ≥ 0, ≥ 0 | 0, 0.154, 0.066 | | | | |
 | drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
 | error probability at 2 mV within 1.0 ns, model (stretch) | ≤ 1e-8 | | **3.4e-8** | **8.7e-4** | | |
 | *the project's own rows* | | | | | | |
@@ -56,7 +56,7 @@ Figures in bold miss their limit. `signoff/girt_core.toml` ends SIGNOFF PASS: ze
 
 The output buffer no longer remembers the last decision. On the extracted core the threshold after a −4 mV preset strobe lies 0.04 to 0.06 mV from the one after +4 mV at every corner, against 0.47 to 0.66 mV on the schematic before, and what the memory row still sees comes from the ±125 mV presets, which the preamplifier and its followers do not recover from within a reset (doc/notes/output-buffer-memory.md). The buffer's skewed gates cannot keep their trip point 80 mV above the reset level at tt and the fast corners and still pull down in time at the slow ones (doc/notes/buffer-trip-point.md). The benches now load outp with the test logic's sg13g2_buf_8 as the flow places it, which the buffer was made faster for (doc/notes/func-ss-hot-outp-load.md).
 
-The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound, the memory and the schematic offset follow it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.52 mW, above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md), from the previous output buffer, and were not rerun.
+The preamplifier gain stays near 2.4, because every variant with more gain lost the strobe after a 125 mV overdrive, and the noise bound, the memory and the schematic offset follow it (doc/notes/preamp-gain-recovery.md and noise-two-phase.md). Power is 1.57 mW, of which the analog girt with its bias current draws 1.51 mW and the idle test logic 0.06 mW. The power bench simulates girt_test from the kit's OpenROAD flow, its routed netlist on the kit's cells with each net's wiring capacitance, on its own supply beside the analog girt with test low. With test low the logic's frame flops are clock-gated and dec is stopped at its first gate, so only the two synchroniser flops, the gate and their clock inverters toggle (doc/notes/test-logic-power.md). The analog part stays above the 1.5 mW aimed for, because the tails that the bias repair cut by 15 % had to be restored for the overdrive strobe at ss_hot. The crossings of corner, supply and temperature outside CI are in [doc/crossings.md](doc/crossings.md), from the previous output buffer, and were not rerun.
 
 offset_sigma_schematic draws seeds 1 to 40 under the sign-off tool's sample headers. `make corners SEED=7` writes the same header line for line, so it draws seeds 7 to 46 of the same sequence, and seed N is the same circuit in both (seeds 1, 2 and 7 to 10 gave identical offsets). `make corners SEED=1` repeats the row's 40 seeds.
 
@@ -108,7 +108,7 @@ The input must not move during regeneration because the latch's input pair keeps
 
 ## Test mode
 
-With test high, girt_test repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge (a full period after that decision's strobe), then shifts the count (0 to 64) out on tout during the next seven strobes with tvalid high. The testmode bench runs it inside ngspice through d_cosim with Verilator, after the tester procedure has found the trim code.
+With test high, girt_test repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge (a full period after that decision's strobe), then shifts the count (0 to 64) out on tout during the next seven strobes with tvalid high. The testmode bench runs it inside ngspice through d_cosim with Verilator, after the tester procedure has found the trim code. With test low, the frame logic is cleared and then its clock is stopped by the kit's clock gate (sg13g2_lgcp_1 on the inverted clk), and an AND gate holds dec away from the count, so the idle logic draws about 62 µW at tt.
 
 The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero input, orients a binary search from them and ends on two adjacent codes that bracket the threshold. It measures the threshold of both codes by bisection on the input to 20 µV, and keeps the code with the smaller residual. The search has already decided both codes at zero input, so each threshold search steps away from zero only on the side that decision points to, doubling its step until the decision changes. The drift row's cold and hot corners of one process and supply share one trim at 27 °C, as a part trimmed once and measured at both temperatures. Each decision is one transient of benches/decide.cir in a single ngspice process a seed, stopped once clk is low, the outputs have settled and the latch has split the same way. The process takes the deck's nodesets from one operating point at its start, so every decision's operating point converges in a few dozen Newton iterations instead of some 160 of gmin stepping, to the same point within about 1e-10 V. `make decide-check` compares it decision by decision with the longer deck it replaced, on the same seeds.
 
@@ -120,7 +120,7 @@ The tester procedure in `girt/tester.py` decides at codes 0 and 127 with zero in
 | layout/ | the script that draws girt_core |
 | benches/ | ngspice decks, the shared harness, the tester's one-strobe fragment and the logic testbenches in logic/ |
 | rtl/ | girt_test in SystemVerilog and its d_cosim wrapper |
-| girt/ | the tester procedure, the ngspice driver, the model, the probit fit, the test-mode, memory and logic benches, the offset sweep and its schematic bench, the finger merge, the plots, the crossings run and the decision-deck check |
+| girt/ | the tester procedure, the ngspice driver, the model, the probit fit, the test-mode, memory, power and logic benches, the flow netlist's conversion to SPICE, the offset sweep and its schematic bench, the finger merge, the plots, the crossings run and the decision-deck check |
 | flow/ | the OpenROAD flow script for girt_test, its SDC and configuration |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, stand-in blocks in cases/ and the planted faults in faults/ |

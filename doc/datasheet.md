@@ -19,7 +19,7 @@ While clk is high the preamplifier (gain about 2.4) drives the latch through two
 | delay, strobe to output at 2 mV | 1.0 ns at most at every corner, figures below |
 | supply | 1.2 V, 1.08 to 1.32 V, −20 to 85 °C |
 | bias | 20 µA into ibias, sourced from vdd |
-| power at mid code, tt | 1.6 mW at most |
+| power at mid code, tt, test logic idle | 1.6 mW at most |
 
 ## Ports
 
@@ -37,7 +37,7 @@ While clk is high the preamplifier (gain about 2.4) drives the latch through two
 
 ## Test mode and trim
 
-With test high, the test logic repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge, that is a full period after the decision's own strobe. Then it shifts the count (0 to 64, seven bits) out on tout during the next seven strobes with tvalid high. The frame restarts as soon as the last bit has gone out, and dropping test clears the count and both outputs.
+With test high, the test logic repeats a 71-strobe frame. It counts the ones among 64 decisions, sampling outp at each falling clk edge, that is a full period after the decision's own strobe. Then it shifts the count (0 to 64, seven bits) out on tout during the next seven strobes with tvalid high. The frame restarts as soon as the last bit has gone out, and dropping test clears the count and both outputs. Once they are clear, the kit's clock gate stops the frame logic's clock and an AND gate holds dec away from the count, so with test low only the two synchroniser flops and the gate are clocked.
 
 | frame strobe | tout | tvalid |
 |---|---|---|
@@ -97,12 +97,12 @@ Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` on co
 | drift of a 27 °C trim, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
 | memory, spread of five thresholds, mV | extracted | ≤ 0.4 | **0.45** | 0.32 | **0.68** | 0.18 | **0.63** |
 | settled fraction at the strobe after an overdrive | extracted | ≥ 0.95 | 0.984 | 0.989 | 0.967 | 1.007 | 0.984 |
-| power at mid code, mW | extracted | ≤ 1.6 | 1.52 | | | | |
-| | schematic | | 1.51 | 1.22 | 1.27 | 1.78 | 1.86 |
+| power at mid code with the idle test logic, mW | extracted | ≤ 1.6 | 1.57 | | | | |
+| | schematic | | 1.56 | 1.26 | 1.31 | 1.84 | 1.92 |
 | reset conductance, clk high, µS | extracted | > 0 | 6605 | 9605 | 6012 | 6939 | 4140 |
 | reset conductance, clk low, µS | extracted | < 0 | −1038 | −1049 | −878 | −1209 | −1015 |
 
-Figures in bold miss their limit. The trim DAC and its bench are schematic in both runs and the DC figures of the core agree to four digits, so the step and span rows are the same on both. Power is held at tt only, and the schematic row shows the other corners for reference. The logic bench found no failure in 17,592 strobes with the model's offset and noise at tt, and the reset test no unknown output. The test logic routes through the kit's OpenROAD flow with no violation, a worst setup slack of 0.038 ns and a worst hold slack of 0.069 ns over its slow and fast corners with a 5 % derate. dec's minimum input delay in the flow, 0.13 ns, lies under the fastest strobe-to-outp delay of the drawn core, 0.155 ns (outp falling at ff_cold with a 150 mV input, a run of the delay deck outside CI).
+Figures in bold miss their limit. The trim DAC and its bench are schematic in both runs and the DC figures of the core agree to four digits, so the step and span rows are the same on both. Power is held at tt only, and the schematic row shows the other corners for reference. Both power rows include the idle test logic, its routed netlist from the kit's OpenROAD flow on the kit's cells, which draws 62 µW at tt on the extracted run and 49 to 81 µW over the corners on the schematic runs. The logic bench found no failure in 17,592 strobes with the model's offset and noise at tt, and the reset test no unknown output. The test logic routes through the kit's OpenROAD flow with no violation, a worst setup slack of 0.154 ns and a worst hold slack of 0.066 ns over its slow and fast corners with a 5 % derate. dec's minimum input delay in the flow, 0.13 ns, lies under the fastest strobe-to-outp delay of the drawn core, 0.155 ns (outp falling at ff_cold with a 150 mV input, a run of the delay deck outside CI).
 
 The memory bench finds the threshold of a strobe from rest and of a strobe after a preset strobe at +4, −4, +125 and −125 mV, each decided at x − y just before clk rises. On the extracted core:
 
