@@ -207,3 +207,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - Clock gate on the frame logic, dec gated, no clock buffers on clk.
      - power (doc/notes/test-logic-power.md).
+   * - 40
+     - ff_hot, trim at 1.2 V. The drift row's 0.93 mV holds only for a trim at the corner's supply. One extracted sample drifts 1.05 mV.
+     - low
+     - The tester procedure and the row's label name the trim supply.
+     - trim_drift, pending.

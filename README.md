@@ -37,7 +37,7 @@ The core (preamplifier, latch with its reset switch, output buffer) is drawn. Ev
 | reset conductance, clk low, uS | < 0 | -1038 | -1049 | -878 | -1209 | -1015 |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | |
 | flow violations, setup and hold slack at slow and fast, ns | 0, ≥ 0, ≥ 0 | 0, 0.154, 0.066 | | | | |
-| drift of a 27 C trim, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
+| drift of a 27 °C trim made at the corner's supply, worst of 20 seeds, mV (stretch) | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
 | error probability at 2 mV within 1.0 ns, model (stretch) | ≤ 1e-8 | | **3.4e-8** | **8.7e-4** | | |
 | *the project's own rows* | | | | | | |
 | preamplifier gain | 3.5 to 4.5 | **2.42** | **2.42** | **1.87** | **2.54** | **2.30** |

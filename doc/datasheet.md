@@ -44,7 +44,7 @@ With test high, the test logic repeats a 71-strobe frame. It counts the ones amo
 | 0 to 63 | 0 | 0 (count in progress) |
 | 64 to 70 | count bit 6 down to bit 0 | 1 |
 
-A production tester trims each part at 27 °C with the input held at zero:
+A production tester trims each part at 27 °C and at the supply it will run at, with the input held at zero:
 
 1. Decide at codes 0 and 127. If both decide the same way, the offset lies outside the trim span and the part fails.
 2. Binary search between them with one decision a code, always keeping one end that decides high and one that decides low. This ends on two adjacent codes even if the DAC is not monotonic.
@@ -94,7 +94,7 @@ Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` on co
 | trim span down from mid code, mV | extracted and schematic | ≥ 18 | 23.4 | 21.0 | 28.7 | 21.0 | 26.9 |
 | trim span up from mid code, mV | extracted and schematic | ≥ 18 | 23.0 | 20.6 | 28.2 | 20.7 | 26.5 |
 | test-mode count at +4 mV and −4 mV | extracted | 64 and 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 | 64, 0 |
-| drift of a 27 °C trim, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
+| drift of a 27 °C trim made at the corner's supply, worst of 20 seeds, mV (stretch) | extracted | ≤ 1.0 | | 0.93 | 0.91 | 0.76 | 0.85 |
 | memory, spread of five thresholds, mV | extracted | ≤ 0.4 | **0.45** | 0.32 | **0.68** | 0.18 | **0.63** |
 | settled fraction at the strobe after an overdrive | extracted | ≥ 0.95 | 0.984 | 0.989 | 0.967 | 1.007 | 0.984 |
 | power at mid code with the idle test logic, mW | extracted | ≤ 1.6 | 1.57 | | | | |
@@ -138,4 +138,4 @@ A negative t_0 means the reset conductance changes sign before clk reaches half 
 - **Reset time.** With the reset phase cut to 0.7 ns, the strobes after a 125 mV overdrive decide wrong at four corners (6 or 7 of 8 correct). At the 0.95 ns of a 500 MHz clock with 50 ps edges every strobe is correct.
 - **Offset and the mismatch model.** The kit draws one length and width error for each device line, however many fingers it has. The schematic's multi-finger lines give an offset sigma of 5.04 mV over seeds 1 to 40, over the 5 mV limit, and the extracted core, where every matched finger has its own line, 3.61 mV. A production lot may sit between the two.
 - **Trip point of the output buffer.** Its skewed gates' trip point lies 26 mV above the reset level of x and y at tt and 48 to 84 mV below it at the fast corners, against the 80 mV above that the plan asks. Their outputs are held at the supply through the reset, so it costs no memory, but at the fast corners both gates start to fall at each strobe until the losing node has fallen, and a pair of keepers holds the losing side up (doc/notes/buffer-trip-point.md).
-- **Drift.** The trim DAC's unit current is mirrored from the bias, so the step does not track the preamplifier's g_m. A 27 °C trim drifts by up to 0.93 mV at ss_cold (stretch row, met).
+- **Drift.** The trim DAC's unit current is mirrored from the bias, so the step does not track the preamplifier's g_m. Trimmed at 27 °C and at the corner's own supply, the extracted core drifts by up to 0.93 mV at ss_cold. A part trimmed at 1.2 V and run at 1.32 V and 85 °C drifts past 1.0 mV, and so does the schematic at ss_hot even when trimmed at 1.08 V, so the stretch row is not met in general.
