@@ -17,7 +17,7 @@ While clk is high the latch's reset switch holds x and y together and x - y foll
 
 ## Results
 
-The core (preamplifier, latch with its reset switch, output buffer) is drawn. Every bench of `signoff/girt.toml` simulates it from Magic's extraction, with the fingers that both halves share merged into one device each (`make merged`, see doc/notes/finger-merge-mismatch.md), beside the schematic trim DAC and bias. The one exception is offset_sigma_schematic, which simulates the schematic netlists under each sample's mismatch header, because the specification names the schematic for the offset rows. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`) on commit 8770a64, and the runs on 7c2172c and d0cc369 gave the same figures. Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. [doc/datasheet.md](doc/datasheet.md) sets them beside the schematic and the model. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
+The core (preamplifier, latch with its reset switch, output buffer) is drawn. Every bench of `signoff/girt.toml` simulates it from Magic's extraction, with the fingers that both halves share merged into one device each (`make merged`, see doc/notes/finger-merge-mismatch.md), beside the schematic trim DAC and bias. The one exception is offset_sigma_schematic, which simulates the schematic netlists under each sample's mismatch header, because the specification names the schematic for the offset rows. The figures below come from one clean-clone run of `.ci/run` (`make test`, so `signoff run signoff/girt.toml` and `signoff run signoff/girt_core.toml`) on commit 99cebc6. The analog circuits are those of the earlier runs on 8770a64, 7c2172c and d0cc369, which gave the same figures, and only the power and flow rows moved with the test logic's clock gate. Its table labels every figure of the kind-models configuration "on the schematic", but the cells netlist of each run holds the extracted core with its wiring capacitance. [doc/datasheet.md](doc/datasheet.md) sets them beside the schematic and the model. Everything not met stands in [signoff/pending](signoff/pending) with its reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The preamplifier gain stays near 2.4, because every variant with more gain lost 
 
 offset_sigma_schematic draws seeds 1 to 40 under the sign-off tool's sample headers. `make corners SEED=7` writes the same header line for line, so it draws seeds 7 to 46 of the same sequence, and seed N is the same circuit in both (seeds 1, 2 and 7 to 10 gave identical offsets). `make corners SEED=1` repeats the row's 40 seeds.
 
-The last clean-clone run of `.ci/run` (a clone beside ../shared, `/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running, on commit d0cc369) took 10 minutes 54 seconds of wall time on eight cores and 73 minutes of CPU, against a budget of 100 core-minutes. The runs on 7c2172c and 8770a64 before it, with the same benches, searches and figures, took 59 and 69 minutes of CPU, so the machine's state moves the figure by about 20 %. The tester rows still dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches on each netlist, 5 memory searches and 5 test-mode trims make about 6,300 decisions. Each tester session and the trim DAC bench take their nodesets from one operating point at their start, so an operating point converges in about 40 Newton iterations where gmin stepping from scratch took some 160 (about 260 with the failing first Newton attempt, which is now skipped), and the points found are the same to about 1e-10 V (doc/notes/ci-cpu-budget.md).
+The last clean-clone run of `.ci/run` (a clone beside ../shared, `/usr/bin/time -v bash .ci/run` with an empty HOME and nothing else running, on commit 99cebc6) took 13 minutes 21 seconds of wall time on eight cores and 88 minutes of CPU, against a budget of 100 core-minutes. The power bench now runs the OpenROAD flow a second time and simulates the logic's transistors, about 4.4 core-minutes of it. The runs on d0cc369, 7c2172c and 8770a64 before it took 73, 59 and 69 minutes of CPU, so the machine's state moves the figure by about 20 %. The tester rows still dominate it. Their 200 trims, 80 drift searches (40 of them sharing the 27 °C trim of the other corner), 40 offset searches on each netlist, 5 memory searches and 5 test-mode trims make about 6,300 decisions. Each tester session and the trim DAC bench take their nodesets from one operating point at their start, so an operating point converges in about 40 Newton iterations where gmin stepping from scratch took some 160 (about 260 with the failing first Newton attempt, which is now skipped), and the points found are the same to about 1e-10 V (doc/notes/ci-cpu-budget.md).
 
 ## Layout
 

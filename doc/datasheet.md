@@ -71,7 +71,7 @@ Here v is the input above the threshold, and v_meta is the smallest input that r
 
 ## Results
 
-Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` on commit 8770a64 (`signoff run signoff/girt.toml`), which simulates the drawn core from Magic's extraction with its shared fingers merged, beside the schematic trim DAC and bias. *Schematic* is `signoff sim signoff/girt.toml BENCH --schematic --corner C` on the same commit's circuits. *Model* is the model bench (`python3 -m girt.model bench` through signoff), whose parameters come from block runs on the netlist named. The test-mode, trim, drift, memory and logic rows ran on the extracted core only.
+Each figure names its run. *Extracted* is the clean-clone run of `.ci/run` on commit 99cebc6 (`signoff run signoff/girt.toml`), which simulates the drawn core from Magic's extraction with its shared fingers merged, beside the schematic trim DAC and bias. Its analog figures are the same as those of the earlier run on 8770a64. *Schematic* is `signoff sim signoff/girt.toml BENCH --schematic --corner C` on the same circuits. *Model* is the model bench (`python3 -m girt.model bench` through signoff), whose parameters come from block runs on the netlist named. The test-mode, trim, drift, memory and logic rows ran on the extracted core only.
 
 | quantity | run | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # The CI run's CPU time
 
-A clean-clone run of `.ci/run` must stay under 100 core-minutes. The latest runs took 69, 59 and 73 core-minutes (10:12, 8:58 and 10:54 of wall time on eight cores, commits 8770a64, 7c2172c and d0cc369, the same figures), after the operating points below were made cheaper. It took 247 once every bench ran on the extracted core. With the changes below it took 112 (18 minutes 37 seconds on eight cores) and then, on the same benches and searches, 98 (16 minutes 27 seconds), both with `/usr/bin/time -v bash .ci/run`, an empty HOME and nothing else running. The budget is met, with no margin, and the machine's state moves the figure by about 14 %.
+A clean-clone run of `.ci/run` must stay under 100 core-minutes. The latest run took 88 core-minutes (13:21 of wall time on eight cores, commit 99cebc6), with the power bench's second flow run and its transistor-level test logic, about 4.4 core-minutes. The runs before it took 69, 59 and 73 core-minutes (10:12, 8:58 and 10:54, commits 8770a64, 7c2172c and d0cc369, the same figures), after the operating points below were made cheaper. It took 247 once every bench ran on the extracted core. With the changes below it took 112 (18 minutes 37 seconds on eight cores) and then, on the same benches and searches, 98 (16 minutes 27 seconds), both with `/usr/bin/time -v bash .ci/run`, an empty HOME and nothing else running. The budget is met, with no margin, and the machine's state moves the figure by about 14 %.
 
 ## Where it went in the 112-minute run
 
