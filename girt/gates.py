@@ -62,7 +62,7 @@ class Module:
     instances: list[Instance] = field(default_factory=list)
 
 
-def _tokens(text: str, path: Path) -> list[tuple[str, int, bool]]:
+def _tokens(text: str) -> list[tuple[str, int, bool]]:
     """Each token with its line, and whether it is a name."""
     tokens = []
     position, line = 0, 1
@@ -122,7 +122,7 @@ def read_verilog(path: Path) -> Module:
         text = Path(path).read_text()
     except OSError as error:
         raise GateError(f"cannot read {path}: {error.strerror}") from None
-    reader = _Reader(_tokens(text, path), path)
+    reader = _Reader(_tokens(text), path)
 
     reader.take("module")
     module = Module(Path(path), reader.name(), [])
